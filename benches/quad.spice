@@ -1,0 +1,168 @@
+Quadrature clock core, edge times in every sign state
+
+.include ../spice/clock_core.spice
+.include sg13g2_stdcell.spice
+
+.param fclk=4.9g
+* 0-100% ramp for 25 ps 10-90% edges
+.param tramp=31.25p
+
+* Supplies, ramped
+Vdd vdd 0 PWL(0 0 100p {vdd})
+Vdig vdig 0 PWL(0 0 100p {vdig})
+Vss vss 0 0
+
+* Clock through 50 ohm
+Vclkp clkp_src 0 PULSE(0 {vdd} 150p {tramp} {tramp} {0.5/fclk-tramp} {1/fclk})
+Vclkn clkn_src 0 PULSE({vdd} 0 150p {tramp} {tramp} {0.5/fclk-tramp} {1/fclk})
+Rclkp clkp_src clk_p 50
+Rclkn clkn_src clk_n 50
+
+* Sign states 00, 10, 01, 11 in turn, 2 ns each, through kit buffers
+Vsign_i sign_i_src 0 PWL(0 0 2n 0 2.02n {vdig} 4n {vdig} 4.02n 0 6n 0 6.02n {vdig})
+Vsign_q sign_q_src 0 PWL(0 0 4n 0 4.02n {vdig})
+Xbuf_sign_i sign_i sign_i_src vdig vss sg13g2_buf_4
+Xbuf_sign_q sign_q sign_q_src vdig vss sg13g2_buf_4
+
+Xcore vdd vss clk_p clk_n sign_i sign_q ip_end qp_end in_end qn_end clock_core
+
+* Stand-in for the array's LO load, until the array netlist exists: twenty kit gate pairs
+* and a wire capacitor on every line, about 0.11 pF in all
+.subckt line_load vdd vss line
+XMN1 vss line vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=20
+XMP1 vdd line vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=20
+XCW line vss cparasitic c=70f
+.ends line_load
+Xload_ip vdd vss ip_end line_load
+Xload_qp vdd vss qp_end line_load
+Xload_in vdd vss in_end line_load
+Xload_qn vdd vss qn_end line_load
+
+* Break the start-up symmetry
+.ic v(xcore.xdiv.mp)=0.3
+
+.control
+set num_threads=1
+save v(ip_end) v(qp_end) v(in_end) v(qn_end) v(xcore.lo0) v(xcore.lo180) vdd#branch
+tran 1p 8n 0 1p
+echo quad: transient done
+
+let period = 2 / 4.9e9
+let quarter = period / 4
+let vsup = v(vdd)[length(v(vdd)) - 1]
+let vhalf = vsup / 2
+let vlow = 0.1 * vsup
+let vhigh = 0.9 * vsup
+
+* Divider start
+let lo_diff = abs(v(xcore.lo0) - v(xcore.lo180))
+meas tran div_start when lo_diff=$&vhigh cross=1
+let div_start_ns = div_start * 1e9
+echo div_start_ns = $&div_start_ns
+if div_start_ns > 3
+  echo quad: divider started later than 3 ns
+  quit 1
+end
+
+* Supply power over the last state
+meas tran supply_current avg vdd#branch from=6.5n to=7.9n
+let core_supply_mw = -supply_current * vsup * 1e3
+echo core_supply_mw = $&core_supply_mw
+
+* Ideal phase of each line in quarter periods, per sign state
+compose phase_ip values 0 3 1 2
+compose phase_qp values 3 0 2 1
+compose phase_in values 2 1 3 0
+compose phase_qn values 1 2 0 3
+
+let quad_err_ps = 0
+let duty_err_pct = 0
+let iq_duty_diff_pct = 0
+let edge_ps = 0
+let state_index = 0
+
+foreach state 00 10 01 11
+  * Measure one LO period late in the state
+  let window = 1.3e-9 + 2e-9 * state_index
+
+  foreach line ip qp in qn
+    let rise_{$line} = -1
+    let fall_{$line} = -1
+    let edge_rise_{$line} = -1
+    let edge_fall_{$line} = -1
+    meas tran rise_{$line} when v({$line}_end)=$&vhalf rise=1 from=$&window
+    if rise_{$line} < 0
+      echo quad: no rising edge on {$line} in state $state
+      quit 1
+    end
+    meas tran fall_{$line} when v({$line}_end)=$&vhalf fall=1 from=$&rise_{$line}
+    if fall_{$line} < 0
+      echo quad: no falling edge on {$line} in state $state
+      quit 1
+    end
+
+    * Edge times modulo the LO period
+    let rise_mod_ps = (rise_{$line} - period * floor(rise_{$line} / period)) * 1e12
+    let fall_mod_ps = (fall_{$line} - period * floor(fall_{$line} / period)) * 1e12
+    echo {$line}_rise_s{$state}_ps = $&rise_mod_ps
+    echo {$line}_fall_s{$state}_ps = $&fall_mod_ps
+
+    * 10-90% edges around the measured crossings
+    let edge_from = rise_{$line} - 60e-12
+    meas tran edge_rise_{$line} trig v({$line}_end) val=$&vlow rise=1 from=$&edge_from targ v({$line}_end) val=$&vhigh rise=1 from=$&edge_from
+    let edge_from = fall_{$line} - 60e-12
+    meas tran edge_fall_{$line} trig v({$line}_end) val=$&vhigh fall=1 from=$&edge_from targ v({$line}_end) val=$&vlow fall=1 from=$&edge_from
+    if edge_rise_{$line} < 0
+      echo quad: no full rising edge on {$line} in state $state
+      quit 1
+    end
+    if edge_fall_{$line} < 0
+      echo quad: no full falling edge on {$line} in state $state
+      quit 1
+    end
+    if edge_rise_{$line} * 1e12 > edge_ps
+      let edge_ps = edge_rise_{$line} * 1e12
+    end
+    if edge_fall_{$line} * 1e12 > edge_ps
+      let edge_ps = edge_fall_{$line} * 1e12
+    end
+
+    * Duty cycle
+    let duty_{$line} = (fall_{$line} - rise_{$line}) / period
+    if abs(duty_{$line} - 0.5) * 100 > duty_err_pct
+      let duty_err_pct = abs(duty_{$line} - 0.5) * 100
+    end
+
+    * Phase error against ip, wrapped to half a period
+    let offset = rise_{$line} - rise_ip - (phase_{$line}[state_index] - phase_ip[state_index]) * quarter
+    let rise_error_{$line} = offset - period * floor(offset / period + 0.5)
+    let offset = fall_{$line} - fall_ip - (phase_{$line}[state_index] - phase_ip[state_index]) * quarter
+    let fall_error_{$line} = offset - period * floor(offset / period + 0.5)
+  end
+
+  * Spacing of every I line against every Q line
+  foreach iline ip in
+    foreach qline qp qn
+      let spacing_ps = abs(rise_error_{$qline} - rise_error_{$iline}) * 1e12
+      if spacing_ps > quad_err_ps
+        let quad_err_ps = spacing_ps
+      end
+      let spacing_ps = abs(fall_error_{$qline} - fall_error_{$iline}) * 1e12
+      if spacing_ps > quad_err_ps
+        let quad_err_ps = spacing_ps
+      end
+      let duty_diff = abs(duty_{$iline} - duty_{$qline}) * 100
+      if duty_diff > iq_duty_diff_pct
+        let iq_duty_diff_pct = duty_diff
+      end
+    end
+  end
+  let state_index = state_index + 1
+end
+
+echo quad_err_ps = $&quad_err_ps
+echo duty_err_pct = $&duty_err_pct
+echo iq_duty_diff_pct = $&iq_duty_diff_pct
+echo edge_ps = $&edge_ps
+.endc
+.end
