@@ -18,9 +18,9 @@ Vclkn clkn_src 0 PULSE({vdd} 0 150p {tramp} {tramp} {0.5/fclk-tramp} {1/fclk})
 Rclkp clkp_src clk_p 50
 Rclkn clkn_src clk_n 50
 
-* Sign states 00, 10, 01, 11 in turn, 2 ns each, through kit buffers
-Vsign_i sign_i_src 0 PWL(0 0 2n 0 2.02n {vdig} 4n {vdig} 4.02n 0 6n 0 6.02n {vdig})
-Vsign_q sign_q_src 0 PWL(0 0 4n 0 4.02n {vdig})
+* Sign states 00, 10, 01, 11 in turn, 3 ns each, through kit buffers
+Vsign_i sign_i_src 0 PWL(0 0 3n 0 3.02n {vdig} 6n {vdig} 6.02n 0 9n 0 9.02n {vdig})
+Vsign_q sign_q_src 0 PWL(0 0 6n 0 6.02n {vdig})
 Xbuf_sign_i sign_i sign_i_src vdig vss sg13g2_buf_4
 Xbuf_sign_q sign_q sign_q_src vdig vss sg13g2_buf_4
 
@@ -43,8 +43,8 @@ Xload_qn vdd vss qn_end line_load
 
 .control
 set num_threads=1
-save v(ip_end) v(qp_end) v(in_end) v(qn_end) v(xcore.lo0) v(xcore.lo180) vdd#branch
-tran 1p 8n 0 1p
+save v(vdd) v(ip_end) v(qp_end) v(in_end) v(qn_end) v(xcore.lo0) v(xcore.lo180) vdd#branch
+tran 1p 12n 0 1p
 echo quad: transient done
 
 let period = 2 / 4.9e9
@@ -53,10 +53,11 @@ let vsup = v(vdd)[length(v(vdd)) - 1]
 let vhalf = vsup / 2
 let vlow = 0.1 * vsup
 let vhigh = 0.9 * vsup
+let vstart = 0.8 * vsup
 
 * Divider start
 let lo_diff = abs(v(xcore.lo0) - v(xcore.lo180))
-meas tran div_start when lo_diff=$&vhigh cross=1
+meas tran div_start when lo_diff=$&vstart cross=1
 let div_start_ns = div_start * 1e9
 echo div_start_ns = $&div_start_ns
 if div_start_ns > 3
@@ -65,7 +66,7 @@ if div_start_ns > 3
 end
 
 * Supply power over the last state
-meas tran supply_current avg vdd#branch from=6.5n to=7.9n
+meas tran supply_current avg vdd#branch from=10.0n to=11.632653n
 let core_supply_mw = -supply_current * vsup * 1e3
 echo core_supply_mw = $&core_supply_mw
 
@@ -82,8 +83,8 @@ let edge_ps = 0
 let state_index = 0
 
 foreach state 00 10 01 11
-  * Measure one LO period late in the state
-  let window = 1.3e-9 + 2e-9 * state_index
+  * Measure late in the state, because the edges still drift for a few LO periods after a sign change
+  let window = 2.2e-9 + 3e-9 * state_index
 
   foreach line ip qp in qn
     let rise_{$line} = -1
@@ -91,12 +92,15 @@ foreach state 00 10 01 11
     let edge_rise_{$line} = -1
     let edge_fall_{$line} = -1
     meas tran rise_{$line} when v({$line}_end)=$&vhalf rise=1 from=$&window
-    if rise_{$line} < 0
+    let value = rise_{$line}
+    if value < 0
       echo quad: no rising edge on {$line} in state $state
       quit 1
     end
-    meas tran fall_{$line} when v({$line}_end)=$&vhalf fall=1 from=$&rise_{$line}
-    if fall_{$line} < 0
+    let fall_from = rise_{$line}
+    meas tran fall_{$line} when v({$line}_end)=$&vhalf fall=1 from=$&fall_from
+    let value = fall_{$line}
+    if value < 0
       echo quad: no falling edge on {$line} in state $state
       quit 1
     end
@@ -112,31 +116,35 @@ foreach state 00 10 01 11
     meas tran edge_rise_{$line} trig v({$line}_end) val=$&vlow rise=1 from=$&edge_from targ v({$line}_end) val=$&vhigh rise=1 from=$&edge_from
     let edge_from = fall_{$line} - 60e-12
     meas tran edge_fall_{$line} trig v({$line}_end) val=$&vhigh fall=1 from=$&edge_from targ v({$line}_end) val=$&vlow fall=1 from=$&edge_from
-    if edge_rise_{$line} < 0
+    let edge_rise = edge_rise_{$line} * 1e12
+    let edge_fall = edge_fall_{$line} * 1e12
+    if edge_rise < 0
       echo quad: no full rising edge on {$line} in state $state
       quit 1
     end
-    if edge_fall_{$line} < 0
+    if edge_fall < 0
       echo quad: no full falling edge on {$line} in state $state
       quit 1
     end
-    if edge_rise_{$line} * 1e12 > edge_ps
-      let edge_ps = edge_rise_{$line} * 1e12
+    if edge_rise > edge_ps
+      let edge_ps = edge_rise
     end
-    if edge_fall_{$line} * 1e12 > edge_ps
-      let edge_ps = edge_fall_{$line} * 1e12
+    if edge_fall > edge_ps
+      let edge_ps = edge_fall
     end
 
     * Duty cycle
     let duty_{$line} = (fall_{$line} - rise_{$line}) / period
-    if abs(duty_{$line} - 0.5) * 100 > duty_err_pct
-      let duty_err_pct = abs(duty_{$line} - 0.5) * 100
+    let duty_error = abs(duty_{$line} - 0.5) * 100
+    if duty_error > duty_err_pct
+      let duty_err_pct = duty_error
     end
 
     * Phase error against ip, wrapped to half a period
-    let offset = rise_{$line} - rise_ip - (phase_{$line}[state_index] - phase_ip[state_index]) * quarter
+    let line_phase = phase_{$line}[state_index] - phase_ip[state_index]
+    let offset = rise_{$line} - rise_ip - line_phase * quarter
     let rise_error_{$line} = offset - period * floor(offset / period + 0.5)
-    let offset = fall_{$line} - fall_ip - (phase_{$line}[state_index] - phase_ip[state_index]) * quarter
+    let offset = fall_{$line} - fall_ip - line_phase * quarter
     let fall_error_{$line} = offset - period * floor(offset / period + 0.5)
   end
 
