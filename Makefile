@@ -7,7 +7,7 @@ LEAK_SWITCH ?= 17
 STRESS_HOLD ?= 3
 CODES := $(addprefix $(BUILD)/codes/,ssb.txt fullcode.txt leak.txt stress.txt)
 
-.PHONY: all logic codes test clean
+.PHONY: all logic codes test signoff ssb divider tables clean
 
 all: logic codes
 
@@ -24,8 +24,21 @@ codes: $(CODES)
 $(CODES) &: benches/make_codes.py Makefile
 	$(PYTHON) benches/make_codes.py --out $(BUILD)/codes --leak-switch $(LEAK_SWITCH) --stress-hold $(STRESS_HOLD)
 
+# Unit tests, the whole sign-off run and the open list
 test: all
 	$(PYTHON) -m pytest -v tests
+	@status=0; signoff run signoff/txdac.toml || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# Single-sideband bench at typical, with its spectrum plot
+ssb: all
+	signoff sim signoff/txdac.toml ssb --corner typ --samples 0
+	$(PYTHON) model/plot_spectrum.py --dir $(BUILD)/signoff/txdac.sim.ssb/spec/ssb/typ \
+		--out $(BUILD)/ssb_spectrum.png --title "ssb at typical, schematic"
+
+# Sizing tables from ngspice sweeps
+tables:
+	$(PYTHON) sizing/characterize.py
 
 clean:
 	rm -rf $(BUILD)/codes $(BUILD)/txdac_logic.vvp

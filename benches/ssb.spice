@@ -1,0 +1,46 @@
+ssb: whole circuit with logic, single-sideband tone at 3 dB back-off
+
+.param bb_delay=1.2n
+.include txdac_bench.spice
+.model logic_codes d_state(state_file="$ROOT/build/codes/ssb.txt" clk_delay=10p reset_delay=10p)
+
+.control
+set num_threads=1
+set xtrtol=7
+save v(rf) v(vdd) v(xdut.xcore.lo0) v(xdut.xcore.lo180) v(xdut.xcore.lo270) v(xdut.xcore.xsel.c2)
++ v(xdut.xcore.ip_sel) v(xdut.ip) v(xdut.xarray.ip_end) v(xdut.xarray.di0)
+tran 1p 62.3n
+
+* Take thresholds from the corner's supply
+meas tran supply find v(vdd) at=5n
+let mid = supply/2
+let high = 0.8*supply
+
+* Divider start
+let split = abs(v(xdut.xcore.lo0) - v(xdut.xcore.lo180))
+meas tran div_start when split=$&high rise=1
+let div_start_ns = div_start*1e9
+print div_start_ns
+
+* Record for the spectrum
+echo "start_ns = 10.0" > ssb_window.txt
+wrdata ssb_load.txt v(rf)
+
+* Sign lag where I steps from 0 to -17, so that sign_i and ti0 rise together
+meas tran t_select when v(xdut.xcore.xsel.c2)=$&mid rise=1 td=10n
+let before = t_select - 1.5n
+let after = t_select + 1n
+meas tran t_magnitude when v(xdut.xarray.di0)=$&mid rise=1 td=$&before
+meas tran d_select trig v(xdut.xcore.lo270) val=$&mid rise=1 td=$&after targ v(xdut.xcore.ip_sel) val=$&mid rise=1 td=$&after
+meas tran d_line trig v(xdut.xcore.ip_sel) val=$&mid rise=1 td=$&after targ v(xdut.xarray.ip_end) val=$&mid rise=1 td=$&after
+let sign_lag_ps = (t_select + d_select + d_line - t_magnitude)*1e12
+print sign_lag_ps
+
+* Data phase against the middle of a pulse at the nearest cell
+meas tran t_lo when v(xdut.ip)=$&mid rise=1 td=$&before
+let quarter = 1/(4*2.45e9)
+let offset = t_magnitude - t_lo
+let data_phase_ps = (offset - quarter*floor(offset/quarter) - quarter/2)*1e12
+print data_phase_ps
+.endc
+.end
