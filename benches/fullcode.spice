@@ -1,6 +1,5 @@
 fullcode: whole circuit at full code, I = Q = +63
 
-.param bb_delay=1.2n
 .include txdac_bench.spice
 .model logic_codes d_state(state_file="$ROOT/build/codes/fullcode.txt" clk_delay=10p reset_delay=10p)
 
@@ -8,7 +7,7 @@ fullcode: whole circuit at full code, I = Q = +63
 set num_threads=1
 set xtrtol=7
 save v(rf) v(vdd) i(vdd) v(xdut.xcore.lo0) v(xdut.xcore.lo180)
-tran 1p 62.3n
+tran 5p 72.3n
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n
@@ -22,12 +21,12 @@ print div_start_ns
 
 * Supply power over the record, the IP's supply alone
 let drawn = -v(vdd)*i(vdd)
-meas tran power avg drawn from=10n to=62.2449n
+meas tran power avg drawn from=20n to=72.2449n
 let supply_mw = power*1e3
 print supply_mw
 
 * Record for the spectrum
-echo "start_ns = 10.0" > fullcode_window.txt
+echo "start_ns = 20.0" > fullcode_window.txt
 wrdata fullcode_load.txt v(rf)
 .endc
 .end

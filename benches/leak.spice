@@ -1,6 +1,5 @@
 leak: whole circuit at zero code, then at full scale I = +63, Q = 0
 
-.param bb_delay=1.2n
 .include txdac_bench.spice
 .model logic_codes d_state(state_file="$ROOT/build/codes/leak.txt" clk_delay=10p reset_delay=10p)
 
@@ -8,7 +7,7 @@ leak: whole circuit at zero code, then at full scale I = +63, Q = 0
 set num_threads=1
 set xtrtol=7
 save v(rf) v(vdd) v(xdut.xcore.lo0) v(xdut.xcore.lo180)
-tran 1p 127.3n
+tran 5p 127.3n
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n

@@ -1,6 +1,5 @@
 ssb: whole circuit with logic, single-sideband tone at 3 dB back-off
 
-.param bb_delay=1.2n
 .include txdac_bench.spice
 .model logic_codes d_state(state_file="$ROOT/build/codes/ssb.txt" clk_delay=10p reset_delay=10p)
 
@@ -9,7 +8,7 @@ set num_threads=1
 set xtrtol=7
 save v(rf) v(vdd) v(xdut.xcore.lo0) v(xdut.xcore.lo180) v(xdut.xcore.lo270) v(xdut.xcore.xsel.c2)
 + v(xdut.xcore.ip_sel) v(xdut.ip) v(xdut.xarray.ip_end) v(xdut.xarray.di0)
-tran 1p 62.3n
+tran 5p 72.3n
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n
@@ -23,11 +22,11 @@ let div_start_ns = div_start*1e9
 print div_start_ns
 
 * Record for the spectrum
-echo "start_ns = 10.0" > ssb_window.txt
+echo "start_ns = 20.0" > ssb_window.txt
 wrdata ssb_load.txt v(rf)
 
 * Sign lag where I steps from 0 to -17, so that sign_i and ti0 rise together
-meas tran t_select when v(xdut.xcore.xsel.c2)=$&mid rise=1 td=10n
+meas tran t_select when v(xdut.xcore.xsel.c2)=$&mid rise=1 td=20n
 let before = t_select - 1.5n
 let after = t_select + 1n
 meas tran t_magnitude when v(xdut.xarray.di0)=$&mid rise=1 td=$&before

@@ -1,6 +1,5 @@
 stress: whole circuit held at the worst codes for device voltage
 
-.param bb_delay=1.2n
 .include txdac_bench.spice
 .model logic_codes d_state(state_file="$ROOT/build/codes/stress.txt" clk_delay=10p reset_delay=10p)
 
@@ -12,7 +11,7 @@ foreach cell 0 1 2 3 4 5 6 7 8 9
   save v(xdut.xarray.x$cell.gate_p) v(xdut.xarray.x$cell.bottom_p)
   save v(xdut.xarray.x$cell.gate_n) v(xdut.xarray.x$cell.bottom_n)
 end
-tran 1p 80n
+tran 5p 80n
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n

@@ -1,5 +1,5 @@
 * Whole-circuit fixture
-* A deck sets bb_delay (first baseband clock edge) and names its code table as benches/logic.spice asks.
+* A deck names its code table as benches/logic.spice asks.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/txdac.spice
@@ -9,6 +9,9 @@
 .param lo_period={1/2.45e9}
 .param clk_period={lo_period/2}
 .param clk_edge=31.25p
+
+* Set once so that the data change in the middle of a pulse at the cells at typical
+.param bb_delay=1.158n
 
 * Ramp both supplies
 vdd vdd 0 pwl(0 0 1n {vdd})
