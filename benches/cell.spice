@@ -115,19 +115,20 @@ foreach c 0 6 7 8 9
     meas tran wm trig v(xarr.x{$c}.gate_{$side}) val=$&vh fall=1 td=$&tmw targ v(xarr.x{$c}.gate_{$side}) val=$&vh rise=1 td=$&tmwr
     meas tran di trig v($loi) val=$&vh rise=1 td=$&tiw targ v(xarr.x{$c}.gate_{$side}) val=$&vh fall=1 td=$&tiw
     meas tran dq trig v($loq) val=$&vh rise=1 td=$&tqw targ v(xarr.x{$c}.gate_{$side}) val=$&vh fall=1 td=$&tqw
-    let ei = abs(wi - period/4)
-    let eq = abs(wq - period/4)
-    let em = abs(wm - period/2)
+    * Keep vector names clear of eq, ne, gt, lt, ge and le, which the expression parser takes as operators.
+    let error_i = abs(wi - period/4)
+    let error_q = abs(wq - period/4)
+    let error_m = abs(wm - period/2)
     let skew = abs(di - dq)
     echo "cell $c side $side: I $&wi Q $&wq merged $&wm, delay I $&di Q $&dq"
-    if ei > pulse_err
-      let pulse_err = ei
+    if error_i > pulse_err
+      let pulse_err = error_i
     end
-    if eq > pulse_err
-      let pulse_err = eq
+    if error_q > pulse_err
+      let pulse_err = error_q
     end
-    if em > pulse_err
-      let pulse_err = em
+    if error_m > pulse_err
+      let pulse_err = error_m
     end
     if skew > iq_skew
       let iq_skew = skew

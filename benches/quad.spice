@@ -1,6 +1,8 @@
 Quadrature clock core, edge times in every sign state
 
 .include ../spice/clock_core.spice
+.include ../spice/dac_array.spice
+.include balun.spice
 .include sg13g2_stdcell.spice
 
 .param fclk=4.9g
@@ -24,27 +26,25 @@ Vsign_q sign_q_src 0 PWL(0 0 6n 0 6.02n {vdig})
 Xbuf_sign_i sign_i sign_i_src vdig vss sg13g2_buf_4
 Xbuf_sign_q sign_q sign_q_src vdig vss sg13g2_buf_4
 
-Xcore vdd vss clk_p clk_n sign_i sign_q ip_end qp_end in_end qn_end clock_core
+* Clock core and array on separate supplies, so the core's own power can be read
+Vdd_core vdd_core 0 PWL(0 0 100p {vdd})
+Xcore vdd_core vss clk_p clk_n sign_i sign_q ip qp in qn clock_core
 
-* Stand-in for the array's LO load, until the array netlist exists: twenty kit gate pairs
-* and a wire capacitor on every line, about 0.11 pF in all
-.subckt line_load vdd vss line
-XMN1 vss line vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=20
-XMP1 vdd line vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u m=20
-XCW line vss cparasitic c=70f
-.ends line_load
-Xload_ip vdd vss ip_end line_load
-Xload_qp vdd vss qp_end line_load
-Xload_in vdd vss in_end line_load
-Xload_qn vdd vss qn_end line_load
+* The array as the LO load, data held low
+Xarr vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ ip qp in qn outp outn vcm dac_array
+
+* Balun into 50 ohm
+Xbal outp outn vcm rf balun
+Rload rf 0 50
 
 * Break the start-up symmetry
 .ic v(xcore.xdiv.mp)=0.3
 
 .control
 set num_threads=1
-save v(vdd) v(ip_end) v(qp_end) v(in_end) v(qn_end) v(xcore.lo0) v(xcore.lo180) vdd#branch
-tran 1p 12n 0 1p
+save v(vdd) v(xarr.ip_end) v(xarr.qp_end) v(xarr.in_end) v(xarr.qn_end) v(xcore.lo0) v(xcore.lo180) vdd_core#branch
+tran 1p 12n 0 5p
 echo quad: transient done
 
 let period = 2 / 4.9e9
@@ -66,7 +66,7 @@ if div_start_ns > 3
 end
 
 * Supply power over the last state
-meas tran supply_current avg vdd#branch from=10.0n to=11.632653n
+meas tran supply_current avg vdd_core#branch from=10.0n to=11.632653n
 let core_supply_mw = -supply_current * vsup * 1e3
 echo core_supply_mw = $&core_supply_mw
 
@@ -91,14 +91,14 @@ foreach state 00 10 01 11
     let fall_{$line} = -1
     let edge_rise_{$line} = -1
     let edge_fall_{$line} = -1
-    meas tran rise_{$line} when v({$line}_end)=$&vhalf rise=1 from=$&window
+    meas tran rise_{$line} when v(xarr.{$line}_end)=$&vhalf rise=1 from=$&window
     let value = rise_{$line}
     if value < 0
       echo quad: no rising edge on {$line} in state $state
       quit 1
     end
     let fall_from = rise_{$line}
-    meas tran fall_{$line} when v({$line}_end)=$&vhalf fall=1 from=$&fall_from
+    meas tran fall_{$line} when v(xarr.{$line}_end)=$&vhalf fall=1 from=$&fall_from
     let value = fall_{$line}
     if value < 0
       echo quad: no falling edge on {$line} in state $state
@@ -113,9 +113,9 @@ foreach state 00 10 01 11
 
     * 10-90% edges around the measured crossings
     let edge_from = rise_{$line} - 60e-12
-    meas tran edge_rise_{$line} trig v({$line}_end) val=$&vlow rise=1 from=$&edge_from targ v({$line}_end) val=$&vhigh rise=1 from=$&edge_from
+    meas tran edge_rise_{$line} trig v(xarr.{$line}_end) val=$&vlow rise=1 from=$&edge_from targ v(xarr.{$line}_end) val=$&vhigh rise=1 from=$&edge_from
     let edge_from = fall_{$line} - 60e-12
-    meas tran edge_fall_{$line} trig v({$line}_end) val=$&vhigh fall=1 from=$&edge_from targ v({$line}_end) val=$&vlow fall=1 from=$&edge_from
+    meas tran edge_fall_{$line} trig v(xarr.{$line}_end) val=$&vhigh fall=1 from=$&edge_from targ v(xarr.{$line}_end) val=$&vlow fall=1 from=$&edge_from
     let edge_rise = edge_rise_{$line} * 1e12
     let edge_fall = edge_fall_{$line} * 1e12
     if edge_rise < 0

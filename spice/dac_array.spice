@@ -91,6 +91,12 @@ X9 vdd vss dbi0 dbq0 ip_end qp_end in_end qn_end outp outn dac_cell weight=1
 XSP outp vss cparasitic c=60f
 XSN outn vss cparasitic c=60f
 
+* Summing node shunt capacitors
+* About 1 pF each slows the top-plate edges, which kick the drains of held cells past the rails.
+* At the fast corner this lowers the worst device voltage from 1.77 V to 1.56 V for about 0.7 dB of output power.
+XSHP outp vss cap_cmim w=25.8u l=25.8u
+XSHN outn vss cap_cmim w=25.8u l=25.8u
+
 * Top-plate bias
 * About 0.42 vdd, which balances an idle cell's capacitor against a cell held at vdd in the
 * worst codes at the fast corner. The 500 ohm source settles with the decoupling and the array

@@ -44,26 +44,26 @@ XMPKSN sn sp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.2
 
 * output buffers
 * Three stages invert, so each buffer takes the opposite latch output.
-XMN1LO0 lo0_a mn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ small, so the latch sees one light load
-XMP1LO0 lo0_a mn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN1LO0 lo0_a mn vss vss sg13_lv_nmos w=0.61u l=0.13u ng=1 as=0.2074p ad=0.2074p ps=1.9u pd=1.9u $ light load on the latch, P/N trimmed for 50% duty against the latch's slow rising output
+XMP1LO0 lo0_a mn vdd vdd sg13_lv_pmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.4046p ps=3.06u pd=3.06u
 XMN2LO0 lo0_b lo0_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ taper of three
 XMP2LO0 lo0_b lo0_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMN3LO0 lo0 lo0_b vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u $ drives four selector NAND2 inputs and the wire
 XMP3LO0 lo0 lo0_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XMN1LO180 lo180_a mp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP1LO180 lo180_a mp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN1LO180 lo180_a mp vss vss sg13_lv_nmos w=0.61u l=0.13u ng=1 as=0.2074p ad=0.2074p ps=1.9u pd=1.9u
+XMP1LO180 lo180_a mp vdd vdd sg13_lv_pmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.4046p ps=3.06u pd=3.06u
 XMN2LO180 lo180_b lo180_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XMP2LO180 lo180_b lo180_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMN3LO180 lo180 lo180_b vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
 XMP3LO180 lo180 lo180_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XMN1LO90 lo90_a sn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP1LO90 lo90_a sn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN1LO90 lo90_a sn vss vss sg13_lv_nmos w=0.61u l=0.13u ng=1 as=0.2074p ad=0.2074p ps=1.9u pd=1.9u
+XMP1LO90 lo90_a sn vdd vdd sg13_lv_pmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.4046p ps=3.06u pd=3.06u
 XMN2LO90 lo90_b lo90_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XMP2LO90 lo90_b lo90_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMN3LO90 lo90 lo90_b vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u
 XMP3LO90 lo90 lo90_b vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4 as=3.71p ad=2.66p ps=23.12u pd=15.52u
-XMN1LO270 lo270_a sp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP1LO270 lo270_a sp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN1LO270 lo270_a sp vss vss sg13_lv_nmos w=0.61u l=0.13u ng=1 as=0.2074p ad=0.2074p ps=1.9u pd=1.9u
+XMP1LO270 lo270_a sp vdd vdd sg13_lv_pmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.4046p ps=3.06u pd=3.06u
 XMN2LO270 lo270_b lo270_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XMP2LO270 lo270_b lo270_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMN3LO270 lo270 lo270_b vss vss sg13_lv_nmos w=7u l=0.13u ng=4 as=1.855p ad=1.33p ps=12.62u pd=8.52u

@@ -38,20 +38,20 @@ XMPDC4 c4 c4_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36
 * ip multiplexer
 XMNPIP1 ip_y1 lo0 ip_y1_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ phase device at the output, wide for the NAND4 input load
 XMNSIP1 ip_y1_m c1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ select device at the rail
-XMPPIP1 ip_y1 lo0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ single active pull-up
-XMPSIP1 ip_y1 c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPIP1 ip_y1 lo0 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u $ wider than the two-high stack, so the output rises as fast as it falls at every corner
+XMPSIP1 ip_y1 c1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ holds a deselected output firmly at vdd against the kick of its toggling phase
 XMNPIP2 ip_y2 lo270 ip_y2_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSIP2 ip_y2_m c2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPIP2 ip_y2 lo270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSIP2 ip_y2 c2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPIP2 ip_y2 lo270 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSIP2 ip_y2 c2 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPIP3 ip_y3 lo90 ip_y3_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSIP3 ip_y3_m c3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPIP3 ip_y3 lo90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSIP3 ip_y3 c3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPIP3 ip_y3 lo90 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSIP3 ip_y3 c3 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPIP4 ip_y4 lo180 ip_y4_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSIP4 ip_y4_m c4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPIP4 ip_y4 lo180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSIP4 ip_y4 c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPIP4 ip_y4 lo180 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSIP4 ip_y4 c4 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMN4IP00 ip ip_y1 ip_s01 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ one of four cyclic stacks, so every input sees every stack position
 XMN4IP01 ip_s01 ip_y2 ip_s02 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4IP02 ip_s02 ip_y3 ip_s03 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -68,28 +68,28 @@ XMN4IP30 ip ip_y4 ip_s31 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p 
 XMN4IP31 ip_s31 ip_y1 ip_s32 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4IP32 ip_s32 ip_y2 ip_s33 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4IP33 ip_s33 ip_y3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMP4IP0 ip ip_y1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ one pull-up per input, sized to match the stack for equal edges
-XMP4IP1 ip ip_y2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4IP2 ip ip_y3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4IP3 ip ip_y4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP4IP0 ip ip_y1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ one pull-up per input, matched to the four parallel stacks so the output settles within a half period at slow
+XMP4IP1 ip ip_y2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4IP2 ip ip_y3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4IP3 ip ip_y4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * qp multiplexer
 XMNPQP1 qp_y1 lo270 qp_y1_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSQP1 qp_y1_m c1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPQP1 qp_y1 lo270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSQP1 qp_y1 c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPQP1 qp_y1 lo270 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSQP1 qp_y1 c1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPQP2 qp_y2 lo0 qp_y2_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSQP2 qp_y2_m c2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPQP2 qp_y2 lo0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSQP2 qp_y2 c2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPQP2 qp_y2 lo0 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSQP2 qp_y2 c2 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPQP3 qp_y3 lo180 qp_y3_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSQP3 qp_y3_m c3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPQP3 qp_y3 lo180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSQP3 qp_y3 c3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPQP3 qp_y3 lo180 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSQP3 qp_y3 c3 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPQP4 qp_y4 lo90 qp_y4_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSQP4 qp_y4_m c4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPQP4 qp_y4 lo90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSQP4 qp_y4 c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPQP4 qp_y4 lo90 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSQP4 qp_y4 c4 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMN4QP00 qp qp_y1 qp_s01 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4QP01 qp_s01 qp_y2 qp_s02 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4QP02 qp_s02 qp_y3 qp_s03 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -106,28 +106,28 @@ XMN4QP30 qp qp_y4 qp_s31 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p 
 XMN4QP31 qp_s31 qp_y1 qp_s32 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4QP32 qp_s32 qp_y2 qp_s33 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4QP33 qp_s33 qp_y3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMP4QP0 qp qp_y1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4QP1 qp qp_y2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4QP2 qp qp_y3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4QP3 qp qp_y4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP4QP0 qp qp_y1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4QP1 qp qp_y2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4QP2 qp qp_y3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4QP3 qp qp_y4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * in multiplexer
 XMNPIN1 in_y1 lo180 in_y1_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSIN1 in_y1_m c1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPIN1 in_y1 lo180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSIN1 in_y1 c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPIN1 in_y1 lo180 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSIN1 in_y1 c1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPIN2 in_y2 lo90 in_y2_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSIN2 in_y2_m c2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPIN2 in_y2 lo90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSIN2 in_y2 c2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPIN2 in_y2 lo90 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSIN2 in_y2 c2 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPIN3 in_y3 lo270 in_y3_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSIN3 in_y3_m c3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPIN3 in_y3 lo270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSIN3 in_y3 c3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPIN3 in_y3 lo270 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSIN3 in_y3 c3 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPIN4 in_y4 lo0 in_y4_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSIN4 in_y4_m c4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPIN4 in_y4 lo0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSIN4 in_y4 c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPIN4 in_y4 lo0 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSIN4 in_y4 c4 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMN4IN00 in in_y1 in_s01 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4IN01 in_s01 in_y2 in_s02 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4IN02 in_s02 in_y3 in_s03 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -144,28 +144,28 @@ XMN4IN30 in in_y4 in_s31 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p 
 XMN4IN31 in_s31 in_y1 in_s32 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4IN32 in_s32 in_y2 in_s33 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4IN33 in_s33 in_y3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMP4IN0 in in_y1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4IN1 in in_y2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4IN2 in in_y3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4IN3 in in_y4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP4IN0 in in_y1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4IN1 in in_y2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4IN2 in in_y3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4IN3 in in_y4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * qn multiplexer
 XMNPQN1 qn_y1 lo90 qn_y1_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSQN1 qn_y1_m c1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPQN1 qn_y1 lo90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSQN1 qn_y1 c1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPQN1 qn_y1 lo90 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSQN1 qn_y1 c1 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPQN2 qn_y2 lo180 qn_y2_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSQN2 qn_y2_m c2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPQN2 qn_y2 lo180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSQN2 qn_y2 c2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPQN2 qn_y2 lo180 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSQN2 qn_y2 c2 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPQN3 qn_y3 lo0 qn_y3_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSQN3 qn_y3_m c3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPQN3 qn_y3 lo0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSQN3 qn_y3 c3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPQN3 qn_y3 lo0 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSQN3 qn_y3 c3 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMNPQN4 qn_y4 lo270 qn_y4_m vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNSQN4 qn_y4_m c4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPPQN4 qn_y4 lo270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPSQN4 qn_y4 c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPPQN4 qn_y4 lo270 vdd vdd sg13_lv_pmos w=5.75u l=0.13u ng=2 as=1.955p ad=1.0925p ps=12.86u pd=6.51u
+XMPSQN4 qn_y4 c4 vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 XMN4QN00 qn qn_y1 qn_s01 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4QN01 qn_s01 qn_y2 qn_s02 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4QN02 qn_s02 qn_y3 qn_s03 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -182,10 +182,10 @@ XMN4QN30 qn qn_y4 qn_s31 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p 
 XMN4QN31 qn_s31 qn_y1 qn_s32 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4QN32 qn_s32 qn_y2 qn_s33 vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN4QN33 qn_s33 qn_y3 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMP4QN0 qn qn_y1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4QN1 qn qn_y2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4QN2 qn qn_y3 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMP4QN3 qn qn_y4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMP4QN0 qn qn_y1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4QN1 qn qn_y2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4QN2 qn qn_y3 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XMP4QN3 qn qn_y4 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * back-to-back pairs across ip/in and qp/qn
 XMNXIP in ip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ weak, pulls the complementary crossings together

@@ -2,17 +2,13 @@
 
 Each cell must pass 25% pulses of 102 ps from its NAND3 gates to the power inverters without changing their width by more than 4 ps. At 1.2 V a minimum-length SG13G2 inverter at a fan-out of three has a delay near 40 ps and edges of 60 to 70 ps, so a 102 ps pulse barely reaches the rails at each node.
 
-## What failed
+## Design
 
-The first cell used three driver inverters with a taper of about three between the unit NAND2 and the power inverter. In the one-cell testbench at typical, the separate 25% pulse collapsed on its way down the chain, and the power inverter input only fell to 0.56 V. With a heavier NAND2 load the pulses arrived about 250 ps late and inverted in time against the LO.
+The chain has five inverters at a taper of about 1.9, so every edge stays near 40 ps at typical. The odd stages have a lower P/N ratio than the even stages, which shifts the start and end edges of the pulse against each other and returns its width to a quarter period. The first driver has one size in every cell and sees nine second-stage units (its own stage plus a gate-only dummy), so the cells share one delay up to that point.
 
-## Fix
+## Results at typical
 
-The chain now has five inverters at a taper of about 1.9, so every edge stays near 40 ps. The odd stages have a lower P/N ratio than the even stages, which shifts the start and end edges of the pulse against each other and returns its width to a quarter period. The first driver has one size in every cell and sees nine second-stage units (its own stage plus a gate-only dummy), so the cells share one delay up to that point.
-
-## Remaining error
-
-Narrow pulses still lose more width than merged ones, because the nodes do not fully settle between edges. The skew is set so that separate pulses come out slightly short and merged pulses slightly long. The cell testbench (`signoff sim signoff/txdac.toml cell --corner typ`) gives these widths at typical:
+The cell testbench (`signoff sim signoff/txdac.toml cell --corner typ`) gives these widths:
 
 | Cell | I pulse (ps) | Q pulse (ps) | Merged (ps) | LO edge to gate (ps) |
 |---|---|---|---|---|
@@ -21,8 +17,22 @@ Narrow pulses still lose more width than merged ones, because the nodes do not f
 | Weight 2 | 94.5 | 96.6 | 206.7 to 208.7 | 271 |
 | Weight 1 | 100.5 | 102.7 | 213.5 to 214.8 | 282 |
 
-The weight-8 cells meet the 4 ps limit for separate pulses and miss it by up to 1.8 ps for merged ones (pulse_err_ps = 10.7 over all cells). The weight-2 and weight-1 cells miss it by up to 10 ps, because their small drivers have a larger share of junction and edge capacitance. They are also 17 to 29 ps slower than the weight-8 cells. A per-weight trim of the chain ratios, or equal finger widths in every cell, is the next step.
+The worst error is 10.7 ps (pulse_err_ps), on the merged pulse of the weight-1 cell. The weight-8 cells meet the limit for separate pulses and miss it by up to 5.8 ps for merged ones. Narrow pulses lose more width than merged ones, because the nodes do not fully settle between edges. The cell gates hold I against Q within 0.14 ps (iq_skew_ps).
+
+Note that the testbench must not name a vector eq, ne, gt, lt, ge or le. The ngspice expression parser reads these as comparison operators, and an earlier version of the testbench silently left the Q pulse errors out of pulse_err_ps this way.
 
 ## Slow corner
 
-At the slow corner (ss, 1.08 V, 85 C) the separate 25% pulses do not reach the power inverter inputs, so the cell testbench finds no gate crossing and the run fails with no figure. The chain needs more drive per stage (a taper near 1.5, or larger NAND3 and NAND2 gates at a higher LO load) before the slow corner can work.
+At the slow corner (ss, 1.08 V, 85 C) the separate 25% pulses die inside the driver chain, so the cell testbench finds no crossing at the power inverter inputs and the run fails with no figure. The pulse width row is unmet at slow.
+
+The cause is the speed of the process at that corner. A chain of equal inverters (fan-out 1) has a stage delay of 42 ps at slow against 27 ps at typical, and a 102 ps pulse with 30 ps edges loses 5 to 25 ps per stage at fan-out 1.3 and disappears after five or six stages. At typical and fast the same chains hold the width within 2 ps over ten stages. A cell needs a gain of about 28 from its unit NAND2 to the weight-8 power inverter, and no inverter chain that provides it kept a 25% pulse alive at slow in these attempts:
+
+| Attempt | Change | Typical | Slow |
+|---|---|---|---|
+| 1 | NAND2 at 0.8u/1.8u and first driver at 1.0u/2.4u, or first driver alone at 0.8u/1.9u | not run | NAND2 output peaks at 0.77 to 0.94 V, no crossing at the power inverter inputs |
+| 2 | Seven inverters at a taper of 1.64, P/N 2.3 and then 1.4 | Width held through the chain, but 16 to 20 ps long from the NAND3 and NAND2 edges | Pulse shrinks 10 to 12 ps per stage, no crossing at the last stage |
+| 3 | Nine inverters at a taper of 1.46, P/N 1.2, first driver 0.8u/1.0u, weight-1 and weight-2 chains sized as weight 3 | 27 to 35 ps long in every cell, merged and separate within 3 ps of each other | Weight 8 crosses (separate pulses 14 to 15 ps short, merged 43 ps long), weights 4, 2 and 1 do not |
+
+A NAND3 with balanced edges (0.55u stacks, 1.55u PMOS, the same LO load) was also tried with attempt 3. Its three-high stacks then no longer pull the output below 0.16 V at slow. None of the attempts beat the design above at typical, so the cell keeps its five-stage chain.
+
+You can only meet the row at slow by carrying the 25% pulse through fewer gates. One way is to gate the power inverter itself with the two LO phases, so the chain carries 50% signals. That changes the cell of the architecture and needs its own review.
