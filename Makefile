@@ -36,6 +36,10 @@ ssb: all
 	$(PYTHON) model/plot_spectrum.py --dir $(BUILD)/signoff/txdac.sim.ssb/spec/ssb/typ \
 		--out $(BUILD)/ssb_spectrum.png --title "ssb at typical, schematic"
 
+# Divider toggle-rate sweep at the slow corner
+divider:
+	ngspice -b benches/divider.spice
+
 # Sizing tables from ngspice sweeps
 tables:
 	$(PYTHON) sizing/characterize.py

@@ -26,13 +26,15 @@ echo "start_ns = 20.0" > ssb_window.txt
 wrdata ssb_load.txt v(rf)
 
 * Sign lag where I steps from 0 to -17, so that sign_i and ti0 rise together
+* The select change is carried to the cells by the phase path delay, taken edge by edge.
 meas tran t_select when v(xdut.xcore.xsel.c2)=$&mid rise=1 td=20n
 let before = t_select - 1.5n
 let after = t_select + 1n
 meas tran t_magnitude when v(xdut.xarray.di0)=$&mid rise=1 td=$&before
-meas tran d_select trig v(xdut.xcore.lo270) val=$&mid rise=1 td=$&after targ v(xdut.xcore.ip_sel) val=$&mid rise=1 td=$&after
-meas tran d_line trig v(xdut.xcore.ip_sel) val=$&mid rise=1 td=$&after targ v(xdut.xarray.ip_end) val=$&mid rise=1 td=$&after
-let sign_lag_ps = (t_select + d_select + d_line - t_magnitude)*1e12
+meas tran t_phase when v(xdut.xcore.lo270)=$&mid rise=1 td=$&after
+meas tran t_selected when v(xdut.xcore.ip_sel)=$&mid rise=1 td=$&t_phase
+meas tran t_line when v(xdut.xarray.ip_end)=$&mid rise=1 td=$&t_selected
+let sign_lag_ps = (t_select + t_line - t_phase - t_magnitude)*1e12
 print sign_lag_ps
 
 * Data phase against the middle of a pulse at the nearest cell
