@@ -109,17 +109,19 @@ later part, the table says so and the part stands in ``signoff/pending``.
    * - S1
      - With a resistively fed centre tap the top plates follow the array's common-mode
        pulses. At (62, 0), which the stress codes missed, the weight-1 capacitor sees
-       about 1.47 V at the fast corner.
+       about 1.47 V at the fast corner, and the tap had no bias port.
      - Blocks the 1.32 V requirement
-     - (62, 0) and (0, 62) added to the stress codes. The array makes the tap bias
-       (port ``vcm``) and the balun's centre tap is decoupled, so its common-mode
-       impedance is low.
-     - ``stress.device_vmax_v`` (row ``device_vmax``).
+     - (62, 0) and (0, 62) added to the stress codes. The array makes the tap bias at
+       port ``vcm`` (a kit resistor divider with a MIM decoupling capacitor on the tap),
+       and a MIM shunt at ``outp`` and ``outn`` slows the top-plate edges. The row is still
+       unmet (see ``doc/device_voltage.md``).
+     - ``stress.device_vmax_v`` (row ``device_vmax``, in ``signoff/pending``).
    * - S2
      - A power inverter that carries the load current backwards pulls its drain past a
        rail, so on a 1.32 V rail the other device sees more than 1.32 V whatever its
-       size.
+       size. Drivers and clock gates were left out of the measurement.
      - Blocks the 1.32 V requirement
-     - ``device_vmax_v`` covers every power-stage MOS and coupling capacitor. A lower
-       internal rail for the power stage is the remedy if the row stays unmet.
-     - ``stress.device_vmax_v`` (row ``device_vmax``).
+     - None yet. An internal rail for the power stage needs a regulator, which brings
+       stability and start-up rows, and the measurement still covers the power stage
+       and coupling capacitors alone.
+     - ``stress.device_vmax_v`` (row ``device_vmax``, in ``signoff/pending``).

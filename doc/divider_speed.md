@@ -17,5 +17,6 @@ ngspice -b benches/divider.spice
 | Corner | Result | CPU time |
 |---|---|---|
 | slow (ss, 1.08 V, 85 C, res/cap wcs), schematic | divider_fmax_ghz = 6.0 (6.25 GHz fails) | 130 s |
+| same, after the selector's NAND2 PMOS grew from 4 to 5.75 um (`make divider`) | divider_fmax_ghz = 6.0 (6.25 GHz fails) | 147 s |
 
 The aim is 5.5 GHz or more at the slow corner, against the 4.9 GHz clock. A first version reached only about 3 GHz (see Divider latch speed).

@@ -1,0 +1,31 @@
+# metered-iq-txdac datasheet
+
+metered-iq-txdac is one driver bank of a Cartesian RF-DAC at 2.45 GHz in IHP SG13G2 1.2 V MOS. It follows the 50%-LO signed I/Q interleaved up-conversion of Beikmirza, Shen, de Vreede and Alavi ("A Wideband Four-Way Doherty Bits-In RF-Out CMOS Transmitter", IEEE Journal of Solid-State Circuits, vol. 56, no. 12, 2021, Sections II and IV). The sign bits of I and Q permute four 50% LO phases once, in the clock core, and every array cell multiplies two adjacent phases into 25% pulses, gates them with its I and Q data and interleaves them onto one class-D output. The I/Q image then depends on the quadrature of four shared lines and on data timing, not on a matched pair of mixers, so it needs no calibration.
+
+## Changes from the published design
+
+| Published | Here | Reason |
+|---|---|---|
+| 5.3 GHz carrier | 2.45 GHz | A 130 nm static divider and 25% pulses through inverter chains need the longer period |
+| Four-way Doherty combiner | One bank, balun into 50 ohm | Back-off efficiency is later work (a second bank) |
+| Its own word width | 6-bit magnitude plus sign per channel, three thermometer MSBs and three binary LSBs | Ten cells keep the LO load near 0.11 pF per line |
+| Current-mode switching | Voltage-mode class-D with coupling capacitors | A current-mode class-D drain would reach about pi times the supply, far past the 1.32 V device limit |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Bench clock | 4.9 GHz differential, rail to rail, 25 ps edges (10 to 90 %), 50 ohm source |
+| Baseband clock | 306.25 MHz, locked to the bench clock, first edge at 1.158 ns in every testbench |
+| Load | Balun of Q 10 into 50 ohm, about 80 ohm differential at the array, centre tap on vcm |
+| Logic supply vdig | Separate, not counted in the supply power |
+
+## Device voltage
+
+The stress testbench reports the largest voltage across any terminal pair of every power-stage MOS and every coupling capacitor. Gates inside the logic, the clock core and the cell drivers swing rail to rail and are not measured.
+
+## Results
+
+The measured figures, with the run that made each one, are in the README. Every figure so far comes from schematic simulation. The clock core is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet.

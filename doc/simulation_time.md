@@ -1,0 +1,25 @@
+# Simulation time of the whole circuit
+
+## Failure
+
+The whole circuit holds about 1,700 MOS devices (clock core 276, data delays 560, cells 880) and 22 kit buffers. The first ssb run at typical, with a 1 ps step cap, `reltol=1e-4` and ngspice's default sparse solver, had not finished after 30 CPU minutes, against a budget of 12 CPU minutes for the ssb bench at the slow corner.
+
+## Cause
+
+Every device is evaluated at every time point, and the 4.9 GHz clock with 25 ps edges forces small steps throughout the record. A 1 ps step cap and the tight relative tolerance doubled the number of points, and the sparse solver spent as long on the matrix as the models took.
+
+## Fix
+
+The configuration runs every bench with `method=gear klu` and the whole-circuit decks cap the step at 5 ps. A 12 ns stretch of the ssb bench at typical took these CPU times:
+
+| Step cap | Tolerance | Solver | CPU for 12 ns |
+|---|---|---|---|
+| 5 ps | reltol 1e-4 | sparse | 6 min 34 s |
+| 5 ps | default | KLU | 3 min 33 s |
+| 10 ps | default | KLU | 2 min 54 s |
+
+The 62.3 ns ssb run with a 5 ps cap, default tolerance and KLU took 18.6 CPU minutes at typical, and the 72.3 ns run with its later record 22.5 minutes. That is still about twice the budget, so every whole-circuit bench sets `minutes` in the configuration.
+
+## Accuracy check
+
+REFERENCE_CHECK
