@@ -22,4 +22,14 @@ The 62.3 ns ssb run with a 5 ps cap, default tolerance and KLU took 18.6 CPU min
 
 ## Accuracy check
 
-REFERENCE_CHECK
+The 5 ps cap with the default tolerance was checked against a run with a 1 ps cap and `reltol=1e-4` (both with KLU, ssb at typical, the 62.3 ns version whose record from 10 ns still held the logic's start). The tight run took 66 CPU minutes.
+
+| Figure | 5 ps, default tolerance | 1 ps, reltol 1e-4 |
+|---|---|---|
+| tone_dbm | 2.054 | 2.034 |
+| image_dbc | -28.88 | -28.84 |
+| cimd3_dbc | -24.81 | -24.82 |
+| data_phase_ps | 42.2 | 41.0 |
+| sign_lag_ps | 38.9 | 38.3 |
+
+The image of the two runs agrees within 0.05 dB, inside the 0.5 dB that the check allows. Note that both records were dominated by the start-up transient, so the check has not yet been repeated on a record with an image near -49 dBc.
