@@ -91,7 +91,12 @@ foreach c 0 6 7 8 9
   let wait = period/2
   let half = period/2
   foreach s 0 1
-    unlet wi wq wm di dq
+    * Preset every measure, because a failed one keeps its old value
+    let wi = -1
+    let wq = -1
+    let wm = -1
+    let di = -1
+    let dq = -1
     if $s = 0
       set side = p
       let tiw = ti
@@ -115,6 +120,14 @@ foreach c 0 6 7 8 9
     meas tran wm trig v(xarr.x{$c}.gate_{$side}) val=$&vh fall=1 td=$&tmw targ v(xarr.x{$c}.gate_{$side}) val=$&vh rise=1 td=$&tmwr
     meas tran di trig v($loi) val=$&vh rise=1 td=$&tiw targ v(xarr.x{$c}.gate_{$side}) val=$&vh fall=1 td=$&tiw
     meas tran dq trig v($loq) val=$&vh rise=1 td=$&tqw targ v(xarr.x{$c}.gate_{$side}) val=$&vh fall=1 td=$&tqw
+    * Stop with no figure when a pulse or a delay was not found
+    foreach found wi wq wm di dq
+      let value = $found
+      if value < 0
+        echo "cell: no $found in cell $c side $side"
+        quit 1
+      end
+    end
     * Keep vector names clear of eq, ne, gt, lt, ge and le, which the expression parser takes as operators.
     let error_i = abs(wi - period/4)
     let error_q = abs(wq - period/4)
@@ -142,11 +155,21 @@ print pulse_err_ps iq_skew_ps
 * Cell delays at full code, LO edge to power inverter output
 let tm = start + 19*period - 10p
 let tmo = tm + period/2
-unlet d8 d4 d2 d1
+let d8 = -1
+let d4 = -1
+let d2 = -1
+let d1 = -1
 meas tran d8 trig v(ip) val=$&vh rise=1 td=$&tm targ v(xarr.x0.bottom_p) val=$&vh rise=1 td=$&tmo
 meas tran d4 trig v(ip) val=$&vh rise=1 td=$&tm targ v(xarr.x7.bottom_p) val=$&vh rise=1 td=$&tmo
 meas tran d2 trig v(ip) val=$&vh rise=1 td=$&tm targ v(xarr.x8.bottom_p) val=$&vh rise=1 td=$&tmo
 meas tran d1 trig v(ip) val=$&vh rise=1 td=$&tm targ v(xarr.x9.bottom_p) val=$&vh rise=1 td=$&tmo
+foreach found d8 d4 d2 d1
+  let value = $found
+  if value < 0
+    echo "cell: no cell delay $found"
+    quit 1
+  end
+end
 let cell_delay_w8_ps = d8*1e12
 let cell_delay_w4_ps = d4*1e12
 let cell_delay_w2_ps = d2*1e12
