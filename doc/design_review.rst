@@ -23,8 +23,8 @@ later part, the table says so and the part stands in ``signoff/pending``.
      - Blocks every row at slow
      - Four identical output buffers, so each latch drives only the next latch and one
        buffer.
-     - ``make divider`` (slow corner, result in ``doc/divider_speed.md``) and the
-       function row at slow.
+     - ``make divider`` gives 6.0 GHz at slow (``doc/divider_speed.md``). The function row
+       at slow fails for another reason, the cells' pulses (``doc/slow_corner.md``).
    * - R2
      - A sign change passes decode, NAND2, NAND4 and the LO buffer while a magnitude
        passed one buffer, so the sign arrived one to one and a half LO periods late and
@@ -46,8 +46,10 @@ later part, the table says so and the part stands in ``signoff/pending``.
      - Can block ``image_mismatch``
      - One sigma of 1.1 ps, with L above minimum in the clock core where length spread
        dominates.
-     - The ``image_mismatch`` row runs eight fixed-seed samples of ``ssb``. The quad bench
-       under mismatch as a make target comes with the mismatch work.
+     - The ``image_mismatch`` row runs eight fixed-seed samples of ``ssb``. Its worst sample
+       is -29.1 dBc with every clock-core gate at minimum length, so the row is open
+       (``doc/image_mismatch.md``). The quad bench under mismatch as a make target comes
+       with the mismatch work.
    * - R5
      - A pulse-width error counts once in a merged pulse and twice in a separate pair,
        and stage asymmetry could reach 10 to 14 ps.
