@@ -98,6 +98,8 @@ XSHP outp vss cap_cmim w=25.8u l=25.8u
 XSHN outn vss cap_cmim w=25.8u l=25.8u
 
 * Top-plate bias
+* The port vcm is added to the planned ports, so that the balun's centre tap takes this bias
+* instead of a bias fed from outside the IP.
 * About 0.42 vdd, which balances an idle cell's capacitor against a cell held at vdd in the
 * worst codes at the fast corner. The 500 ohm source settles with the decoupling and the array
 * capacitance in about 4 ns.

@@ -18,7 +18,7 @@ The clock core (divider, phase selector and LO buffers) makes four 50% LO phases
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/txdac.toml` (the whole CI job) on the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. A figure in bold misses its row, and each miss stands in `signoff/pending`.
+Every figure below comes from one run of `signoff run signoff/txdac.toml` (the whole CI job, at commit 5480f75) on the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. A figure in bold misses its row, and each miss stands in `signoff/pending`.
 
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
@@ -40,7 +40,9 @@ Every figure below comes from one run of `signoff run signoff/txdac.toml` (the w
 | 25 % pulse width error, ps (cell) | at most 4 | **11.2** | **no pulse** | **5.5** |
 | Cell gates, I against Q, ps (cell) | at most 0.3 | 0.09 | **no pulse** | 0.11 |
 
-At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
+At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic.
+
+![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
 The spectrum above comes from the same run (ssb at typical, schematic). The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 22 dB below the tone. The stretch row for the image (-45 dBc at typical) is met on the schematic at -49.2 dBc. The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the separate 25 % pulses die in the smaller cells, which costs the tone, C-IMD3 and output power there (`doc/slow_corner.md`).
 
@@ -54,7 +56,7 @@ Run the main job, the single-sideband bench at typical, which prints its figures
 python3 -m pip install -r requirements.txt && make ssb
 ```
 
-Run the tests, as CI does (build, unit tests, `signoff run signoff/txdac.toml` whole, then the open list):
+Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build, unit tests, `signoff run signoff/txdac.toml` whole, then the open list). It takes about 95 minutes on 8 cores:
 
 ```
 bash .ci/run
