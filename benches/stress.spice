@@ -7,12 +7,10 @@ stress: whole circuit held at the worst codes for device voltage
 set num_threads=1
 set xtrtol=7
 save v(vdd) v(outp) v(outn) v(xdut.xcore.lo0) v(xdut.xcore.lo180)
-* Build node names from a prefix, because ngspice reads a dot as part of a variable's name
+* Brace each variable, because ngspice reads a dot as part of a variable's name
 foreach cell 0 1 2 3 4 5 6 7 8 9
-  set prefix = xdut.xarray.x$cell
-  foreach net .gate_p .bottom_p .gate_n .bottom_n
-    save v($prefix$net)
-  end
+  save v(xdut.xarray.x{$cell}.gate_p) v(xdut.xarray.x{$cell}.bottom_p)
+  save v(xdut.xarray.x{$cell}.gate_n) v(xdut.xarray.x{$cell}.bottom_n)
 end
 tran 5p 80n
 
@@ -31,11 +29,8 @@ print div_start_ns
 let device_vmax_v = 0
 foreach cell 0 1 2 3 4 5 6 7 8 9
   foreach side p n
-    set prefix = xdut.xarray.x$cell
-    set gate_net = .gate_$side
-    set bottom_net = .bottom_$side
-    let gate = v($prefix$gate_net)
-    let bottom = v($prefix$bottom_net)
+    let gate = v(xdut.xarray.x{$cell}.gate_{$side})
+    let bottom = v(xdut.xarray.x{$cell}.bottom_{$side})
     let top = v(out$side)
     let pmos_ds = abs(v(vdd) - bottom)
     let pmos_gs = abs(v(vdd) - gate)
