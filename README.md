@@ -44,7 +44,7 @@ At typical and fast the zero-code carrier lies at the simulator's numerical floo
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
-The spectrum above comes from the same run (ssb at typical, schematic). The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 22 dB below the tone. The stretch row for the image (-45 dBc at typical) is met on the schematic at -49.2 dBc. The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the separate 25 % pulses die in the smaller cells, which costs the tone, C-IMD3 and output power there (`doc/slow_corner.md`).
+The spectrum above comes from the same run (ssb at typical, schematic). The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 22 dB below the tone. The stretch row for the image (-45 dBc at typical) is met on the schematic at -49.2 dBc. A run with a 1 ps step cap and `reltol=1e-4` reads -47.8 dBc, so the image figures of the CI's faster setting can be about 1.5 dB optimistic (`doc/simulation_time.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the separate 25 % pulses die in the smaller cells, which costs the tone, C-IMD3 and output power there (`doc/slow_corner.md`).
 
 ## Using it
 

@@ -32,4 +32,14 @@ The 5 ps cap with the default tolerance was checked against a run with a 1 ps ca
 | data_phase_ps | 42.2 | 41.0 |
 | sign_lag_ps | 38.9 | 38.3 |
 
-The image of the two runs agrees within 0.05 dB, inside the 0.5 dB that the check allows. Note that both records were dominated by the start-up transient, so the check has not yet been repeated on a record with an image near -49 dBc.
+The image of the two runs agrees within 0.05 dB, inside the 0.5 dB that the check allows. Both records were dominated by the start-up transient, though, so the check was repeated on the 72.3 ns version with its record from 20 ns, against the ssb run at typical of the CI job (commit 5480f75). The tight run took 76 CPU minutes.
+
+| Figure | 5 ps, default tolerance | 1 ps, reltol 1e-4 |
+|---|---|---|
+| tone_dbm | 1.512 | 1.518 |
+| image_dbc | -49.25 | -47.81 |
+| cimd3_dbc | -31.98 | -31.72 |
+| data_phase_ps | 8.9 | 8.2 |
+| sign_lag_ps | -9.3 | -9.6 |
+
+Here the image differs by 1.4 dB, which fails the 0.5 dB check, and the production setting reads the better value. The image row and its stretch row are met under both settings, but the image figures of the whole-circuit benches can be about 1.5 dB optimistic near -48 dBc. A setting between the two (a 2 ps cap, or reltol 3e-4) has not been tried yet. Until one passes the check at an affordable CPU time, the check stands open in `signoff/pending`.
