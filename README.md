@@ -14,7 +14,7 @@ metered-iq-txdac is a 2.45 GHz Cartesian RF-DAC driver for a radio transceiver i
                                                                     balun (Q 10) -- 50 ohm
 ```
 
-The clock core (divider, phase selector and LO buffers) makes four 50% LO phases and routes them by sign. The array has seven thermometer cells of weight 8 and binary cells of weight 4, 2 and 1 per channel, each a capacitively coupled inverter pair on outp and outn. The top plates are biased from vcm, which the array makes from vdd and which feeds the balun's centre tap. The logic registers the codes, saturates -64 to -63, and sends sign, thermometer and binary lines through kit buffers on vdig.
+The clock core (divider, phase selector and LO buffers) makes four 50% LO phases and routes them by sign. The array has ten cells, seven thermometer cells of weight 8 and binary cells of weight 4, 2 and 1. Each cell takes one I line and one Q line, each through its own data_delay, and drives outp and outn through a capacitively coupled inverter pair. The top plates are biased from vcm, which the array makes from vdd and which feeds the balun's centre tap. The logic registers the codes, saturates -64 to -63, and sends sign, thermometer and binary lines through kit buffers on vdig.
 
 ## Results
 
