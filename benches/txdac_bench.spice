@@ -24,7 +24,10 @@ vclk_n clk_n_source 0 pulse({vdd} 0 1n {clk_edge} {clk_edge} {clk_period/2-clk_e
 rclk_n clk_n_source clk_n 50
 
 * Baseband clock, locked to the bench clock
-vbbclk bbclk_source 0 pulse(0 {vdig} {bb_delay} {clk_edge} {clk_edge} {8*clk_period-clk_edge} {16*clk_period})
+* Written as a PWL with a point at mid-swing on each edge, because the logic samples the clock only at
+* time points and the breakpoint puts one exactly on the crossing.
+vbbclk bbclk_source 0 pwl(0 0 {clk_edge/2} {vdig/2} {clk_edge} {vdig} {8*clk_period} {vdig}
++ {8*clk_period+clk_edge/2} {vdig/2} {8*clk_period+clk_edge} 0 {16*clk_period} 0) r=0 td={bb_delay}
 rbbclk bbclk_source bbclk 50
 
 * Driver and balun into 50 ohm
