@@ -1,50 +1,40 @@
 * Magnitude line delay
 
-* Inverter
-.subckt delay_inv vdd vss a y wn=0.3u wp=0.7u
-XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={0.34u*wn} ad={0.34u*wn} ps={2*wn+0.68u} pd={2*wn+0.68u}
-XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={0.34u*wp} ad={0.34u*wp} ps={2*wp+0.68u} pd={2*wp+0.68u}
-.ends delay_inv
-
-* NAND2, signal on the input nearest the output
-.subckt delay_nand2 vdd vss a b y
-XMA y a s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.17p ps=1.4u pd=1.68u
-XMB s1 b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1p ps=1.68u pd=1.4u
-XPA y a vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
-XPB y b vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
-.ends delay_nand2
-
-* NAND4, signal on the second stack position
-* A symmetric NAND4 averages the four stack positions; the second one comes closest to that average.
-.subckt delay_nand4 vdd vss a b c d y
-XMB y b s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.34p ps=2.4u pd=2.68u $ four in series, twice the NAND2 width
-XMA s1 a s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.2p ps=2.4u pd=2.4u
-XMC s2 c s3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.2p ad=0.2p ps=2.4u pd=2.4u
-XMD s3 d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.2p ps=2.68u pd=2.4u
-XPA y a vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
-XPB y b vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
-XPC y c vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
-XPD y d vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.24p ps=2.08u pd=2.08u
-.ends delay_nand4
-
 .subckt data_delay vdd vss d_in d_out
 
-* Decode and select, side inputs tied high
-* The replica follows a sign path that enters the decode NAND2 on the true sign level, so it leaves out
-* the complement inverter. Eight inverting stages then keep the data polarity.
-XDEC vdd vss d_in vdd decoded delay_nand2
-XSEL vdd vss decoded select delay_inv wn=0.4u wp=0.9u
-XPICK vdd vss select vdd picked delay_nand2
+* Decode NAND2, side input tied high
+* Tied PMOS are left out of both NAND gates, because they are off and only add a little drain capacitance.
+XMDA decoded d_in decode_s vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDB decode_s vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDP decoded d_in vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
-* Three more select NAND2 inputs, as each c_k drives four multiplexers
-XMLN vss select vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMLP vdd select vdd vdd sg13_lv_pmos w=2.1u l=0.13u ng=1 as=0.71p ad=0.71p ps=4.88u pd=4.88u
+* Select driver
+XMSN select decoded vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ small driver into a fan-out of four, as c1 to c4 drive their eight select gates
+XMSP select decoded vdd vdd sg13_lv_pmos w=1.61u l=0.13u ng=1 as=0.547p ad=0.547p ps=3.9u pd=3.9u
 
-XMUX vdd vss vdd picked vdd vdd merged delay_nand4
+* Multiplexer gate, select input only
+XMMN picked select vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMMP picked select vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=1 as=2.346p ad=2.346p ps=14.48u pd=14.48u
 
-* Tapered buffer, four stages as in the LO buffer
-XB1 vdd vss merged b1 delay_inv wn=0.3u wp=0.7u
-XB2 vdd vss b1 b2 delay_inv wn=0.6u wp=1.4u
-XB3 vdd vss b2 b3 delay_inv wn=1.2u wp=2.8u
-XB4 vdd vss b3 d_out delay_inv wn=2.4u wp=5.6u
+* NAND4, signal on the second stack position, side inputs tied high
+XM4A merged vdd merge_s1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM4B merge_s1 picked merge_s2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM4C merge_s2 vdd merge_s3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM4D merge_s3 vdd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XM4P merged picked vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.357p ps=2.78u pd=2.78u
+
+* Line buffer, four stages
+XMB1N buffer1 merged vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMB1P buffer1 merged vdd vdd sg13_lv_pmos w=2.3u l=0.13u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+XMB2N buffer2 buffer1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2P buffer2 buffer1 vdd vdd sg13_lv_pmos w=4.6u l=0.13u ng=1 as=1.564p ad=1.564p ps=9.88u pd=9.88u
+XMB3N buffer3 buffer2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMB3P buffer3 buffer2 vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=1 as=2.346p ad=2.346p ps=14.48u pd=14.48u
+
+* Line resistance before the last stage
+* rppd stands in for the LO line's RC. Its resistance falls as it warms, which offsets part of the
+* slowdown of the gates at the hot slow corner, where gates alone ran about 45 ps late.
+XRLINE buffer3 line vss rppd w=0.5u l=4u
+XMB4N d_out line vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMB4P d_out line vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=1 as=2.346p ad=2.346p ps=14.48u pd=14.48u
 .ends data_delay
