@@ -7,7 +7,7 @@ LEAK_SWITCH ?= 17
 STRESS_HOLD ?= 3
 CODES := $(addprefix $(BUILD)/codes/,ssb.txt fullcode.txt leak.txt stress.txt)
 
-.PHONY: all logic codes test signoff ssb divider tables clean
+.PHONY: all logic codes test signoff ssb divider tables crossings clean
 
 all: logic codes
 
@@ -39,6 +39,12 @@ ssb: all
 # Divider toggle-rate sweep at the slow corner
 divider:
 	ngspice -b benches/divider.spice
+
+# Block benches at the crossed corners, one run at a time, outside CI
+CROSSING_BENCHES ?= quad cell phase divider
+CROSSING_CORNERS ?= ss_cold ff_hot_low ss_passives_bcs ff_passives_wcs
+crossings: all
+	$(PYTHON) benches/crossings.py --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --out $(BUILD)/crossings
 
 # Sizing tables from ngspice sweeps
 tables:

@@ -87,6 +87,7 @@ set xtrtol=7
 save v(vdd) v(xcore.lo0) v(xcore.lo180) v(xcore.lo270) v(xcore.xsel.c2) v(xcore.ip_sel) v(ip) v(ip_end) v(di0)
 tran 5p 17n
 echo phase: transient done
+wrdata phase_waves.txt v(xcore.xsel.c2) v(di0) v(ip) v(ip_end)
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n
@@ -147,9 +148,9 @@ let data_phase_ps = (offset - quarter*floor(offset/quarter) - quarter/2)*1e12
 echo data_phase_ps = $&data_phase_ps
 
 * Path delays for the model
-let data_path_ps = (t_magnitude - t_select)*1e12
+let select_to_magnitude_ps = (t_magnitude - t_select)*1e12
 let lo_path_ps = (t_line - t_phase)*1e12
-echo magnitude_to_select_ps = $&data_path_ps
+echo select_to_magnitude_ps = $&select_to_magnitude_ps
 echo lo_path_ps = $&lo_path_ps
 .endc
 .end
