@@ -33,7 +33,7 @@ BENCHES = {
 }
 
 # Options that signoff/txdac.toml gives every run
-OPTIONS = ".option method=gear klu"
+OPTIONS = ".option seed=1 method=gear klu"
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -47,35 +47,55 @@ def corner_lines(corner):
     ]
 
 
-def absolute_includes(text, deck):
-    """Point every relative .include at its file, trying the deck's folder first and then the root."""
+def kit_lines(corner):
+    """The kit's other libraries, loaded as signoff loads them"""
+    return [
+        f".lib {MODELS}/cornerMOShv.lib mos_{corner['mos']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{corner['res']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{corner['mos']}",
+        f".include {MODELS}/sg13g2_bondpad.lib",
+    ]
+
+
+def absolute_includes(text, deck, folder):
+    """Point every relative .include at its file, trying the deck's folder first and then the root.
+
+    signoff replaces $ROOT in the text it assembles, so a project file that names $ROOT is copied into
+    the run folder with the root written out.
+    """
     def replace(match):
         target = match.group(2)
         if target.startswith("/") or target.startswith("$"):
             return match.group(0)
         for base in (deck.parent, ROOT):
-            if (base / target).exists():
-                return f"{match.group(1)}{(base / target).resolve()}"
+            source = base / target
+            if source.exists():
+                content = source.read_text()
+                if "$ROOT" in content:
+                    copy = folder / f"rooted_{source.name}"
+                    copy.write_text(content.replace("$ROOT", str(ROOT)))
+                    return f"{match.group(1)}{copy}"
+                return f"{match.group(1)}{source.resolve()}"
         # The kit's cells are found on the sourcepath of .spiceinit
         return match.group(0)
     return re.sub(r"^(\.include\s+)(\S+)", replace, text, flags=re.MULTILINE | re.IGNORECASE)
 
 
-def signoff_deck(deck, corner):
+def signoff_deck(deck, corner, folder):
     """A deck written for signoff sim, with the models, temperature and supplies that signoff would give it."""
     lines = deck.read_text().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
-    body = absolute_includes(body, deck).replace("$ROOT", str(ROOT))
-    header = corner_lines(corner) + [
+    body = absolute_includes(body, deck, folder).replace("$ROOT", str(ROOT))
+    header = corner_lines(corner) + kit_lines(corner) + [
         f".param vdd={corner['vdd']} vdig={corner['vdd']}",
         OPTIONS,
     ]
     return f"{title}, crossed corner\n" + "\n".join(header) + "\n" + body + "\n"
 
 
-def divider_deck(deck, corner):
+def divider_deck(deck, corner, folder):
     """The divider sweep carries its own slow corner, so its corner lines are replaced one by one."""
-    text = absolute_includes(deck.read_text(), deck)
+    text = absolute_includes(deck.read_text(), deck, folder)
     replacements = [
         (r"^\.lib \S+/cornerMOSlv\.lib mos_ss$", corner_lines(corner)[0]),
         (r"^\.lib \S+/cornerCAP\.lib cap_wcs$", corner_lines(corner)[1]),
@@ -101,7 +121,7 @@ def run(bench, corner_name, out):
     folder.mkdir(parents=True)
 
     # Write the plain deck beside the kit's .spiceinit
-    text = divider_deck(deck, corner) if bench == "divider" else signoff_deck(deck, corner)
+    text = divider_deck(deck, corner, folder) if bench == "divider" else signoff_deck(deck, corner, folder)
     (folder / "run.sp").write_text(text)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
 
