@@ -32,8 +32,9 @@ XMB3N buffer3 buffer2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p p
 XMB3P buffer3 buffer2 vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=1 as=2.346p ad=2.346p ps=14.48u pd=14.48u
 
 * Line resistance before the last stage
-* rppd stands in for the LO line's RC. Its resistance falls as it warms, which offsets part of the
-* slowdown of the gates at the hot slow corner, where gates alone ran about 45 ps late.
+* About 2.2 kohm into the last stage's gate. Its delay moves only with the resistor corner (2.0 to 2.4 kohm),
+* so the replica slows less at the slow corner, as the LO path does. From typical to slow the LO path
+* slows about 1.49 times, and the gate-only sizings tried, with the kit buffer, 1.57 to 1.60 times.
 XRLINE buffer3 line vss rppd w=0.5u l=4u
 XMB4N d_out line vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMB4P d_out line vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=1 as=2.346p ad=2.346p ps=14.48u pd=14.48u
