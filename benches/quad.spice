@@ -46,6 +46,7 @@ set num_threads=1
 save v(vdd) v(xarr.ip_end) v(xarr.qp_end) v(xarr.in_end) v(xarr.qn_end) v(xcore.lo0) v(xcore.lo180) vdd_core#branch
 
 * Save every net of the clock core for the device-voltage bound
+* These lists name each net of divider, phase_selector and lo_buffer, and must follow their netlists.
 set divider_nets = ( ckp ckn mp mn mpu mpd mnu mnd sp sn spu spd snu snd lo0_a lo0_b lo90_a lo90_b lo180_a lo180_b lo270_a lo270_b )
 set core_nets = ( lo0 lo90 lo180 lo270 ip_sel qp_sel in_sel qn_sel )
 set port_nets = ( vdd_core clk_p clk_n sign_i sign_q ip qp in qn )

@@ -10,4 +10,6 @@ The separate 25 % pulses of 102 ps do not survive the cells' NAND3, NAND2 and fi
 
 ## Fix
 
-Not made yet. The cell needs the 25 % pulse carried through fewer gates, for example by gating the power stage with the two LO phases, which changes the cell of the architecture and goes through its own review. The data_delay replica is to be matched to the sign path at the slow corner once the cell is settled.
+The cell fix is not made yet. The cell needs the 25 % pulse carried through fewer gates, for example by gating the power stage with the two LO phases, which changes the cell of the architecture and goes through its own review.
+
+The data path is mended. The data_delay replica now has wider gates and a poly resistor before its last stage, so it slows from typical to slow about as much as the LO path. The phase bench (schematic) gives a data phase of -4.0 ps and a sign lag of 1.1 ps at slow, against 46.4 ps and -49.3 ps with the old replica on the same bench (doc/data_delay_tracking.md). The whole ssb bench has not been rerun at slow with it.
