@@ -9,10 +9,11 @@ XMDB decode_s vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XMDP decoded d_in vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 
 * Select driver
-XMSN select decoded vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ small driver into a fan-out of four, as c1 to c4 drive their eight select gates
+XMSN select decoded vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ small driver into a fan-out of about four, as each of c1 to c4 drives eight select gates
 XMSP select decoded vdd vdd sg13_lv_pmos w=1.61u l=0.13u ng=1 as=0.547p ad=0.547p ps=3.9u pd=3.9u
 
 * Multiplexer gate, select input only
+* The phase device of the selector's NAND2 is left out, so this stage is an inverter and the replica keeps 20 MOS.
 XMMN picked select vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMMP picked select vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=1 as=2.346p ad=2.346p ps=14.48u pd=14.48u
 
