@@ -1,0 +1,44 @@
+# Crossed corners
+
+## Running them
+
+The locked corners pair slow transistors with hot, low supply and slow passives, and fast transistors with cold, high supply and fast passives. The supply and temperature ranges also allow the crossings below, which run outside CI:
+
+| Crossing | MOS | res, cap | vdd | Temperature |
+|---|---|---|---|---|
+| ss_cold | ss | wcs | 1.08 V | -20 C |
+| ff_hot_low | ff | bcs | 1.08 V | 85 C |
+| ss_passives_bcs | ss | bcs | 1.08 V | 85 C |
+| ff_passives_wcs | ff | wcs | 1.32 V | -20 C |
+
+`make crossings` runs the shortest bench of each block (quad, cell, phase and the divider sweep) once at each crossing, one run at a time, and writes build/crossings/summary.md with every figure that each deck prints. Each run is a plain ngspice deck that benches/crossings.py writes from the bench, with the kit's corner libraries, the temperature, vdd and vdig, and the options of signoff/txdac.toml. The target exits non-zero when any run fails (ngspice exit code, an aborted transient or no figures), after running the rest. You can pick benches and crossings, for example:
+
+```
+make crossings CROSSING_BENCHES="phase quad" CROSSING_CORNERS="ss_cold ff_hot_low"
+```
+
+The same script also takes the locked corners (typ, slow, fast), which checks the route against `signoff sim`. The phase bench at slow gave a data phase of -4.03265 ps and a sign lag of 1.09 ps by both routes.
+
+## Results
+
+These come from `make crossings CROSSING_BENCHES="phase quad"` on the schematic, at the commit that brought this note. The cell bench and the divider sweep were not run at the crossings yet. Every run completed. A figure in bold misses the limit that the locked corners hold it to.
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|
+| Data change against mid-pulse, ps (phase) | within 25 | 2.9 | -15.3 | -11.4 | 11.4 |
+| Sign lag, ps (phase) | within 100 | -8.0 | 18.3 | 9.7 | -5.6 |
+| Divider start, ns (phase) | at most 3 | 1.03 | 0.85 | 0.98 | 0.81 |
+| Quadrature error, ps (quad) | at most 0.8 | 0.23 | 0.25 | 0.24 | 0.21 |
+| LO duty error, % (quad) | at most 0.5 | **0.70** | 0.26 | 0.37 | 0.07 |
+| I against Q duty, % (quad) | at most 0.2 | 0.07 | 0.11 | 0.07 | 0.04 |
+| LO edge at the farthest cell, ps (quad) | at most 35 | **44.9** | 34.7 | **46.7** | 24.7 |
+| Clock-core device voltage bound, V (quad) | at most 1.32 | **1.698** | **1.487** | **1.583** | **1.875** |
+| Clock-core supply power, mW (quad) | | 9.43 | 10.39 | 9.30 | 16.06 |
+
+The eight runs took 19 CPU minutes, about 1.3 for each phase run and about 3.5 for each quad run.
+
+## Findings
+
+The data phase stays within its 25 ps at every crossing, but ff_hot_low and both passive crossings move it 11 to 15 ps, more than the locked corners do (-6.0 to 4.5 ps). The data_delay's poly resistor follows the resistor corner alone, so its share of the delay no longer tracks the transistors when the two are crossed.
+
+The LO duty error reaches 0.70 % at ss_cold, over the 0.5 % that the locked corners hold. It is 0.29 % at slow, so the duty of the lines depends on temperature at the slow process. The LO edge is 44.9 ps at ss_cold and 46.7 ps at ss_passives_bcs, in line with the 47.9 ps of the slow corner, which is already open (doc/lo_edges_slow.md). The device-voltage bound misses at every crossing, as at the locked corners (doc/device_voltage_quad.md). None of these is mended yet.
