@@ -13,7 +13,14 @@ The baseband clock phase (bb_delay = 1.158 ns in benches/txdac_bench.spice) is u
 | Magnitude after the select line, ps | | 249.7 | 380.8 | 173.7 |
 | LO edge from lo270 to the end of the ip line, ps | | 253.7 | 381.9 | 175.6 |
 
-These figures come from `signoff sim signoff/txdac.toml phase --corner typ,slow,fast --samples 0` at the commit that brought this note. The whole ssb bench, which the data_phase and sign_lag rows read, was not rerun with the new replica.
+These figures come from `signoff sim signoff/txdac.toml phase --corner typ,slow,fast --samples 0` at the commit that brought this note. The whole ssb bench, which the data_phase and sign_lag rows read, was rerun with the new replica at typical only (`signoff sim signoff/txdac.toml ssb --corner typ --samples 0`, schematic, 22.4 CPU minutes):
+
+| Figure at typ, new replica | Whole ssb | Phase bench |
+|---|---|---|
+| data_phase_ps | -6.41 | -6.04 |
+| sign_lag_ps | 4.36 | 4.03 |
+
+The same ssb run gave a tone of 1.51 dBm, an image of -48.7 dBc and a C-IMD3 of -31.9 dBc.
 
 ## Phase bench
 
