@@ -67,7 +67,7 @@ XMN vss a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={0.34u*wn} ad={0.34u*wn} p
 XMP vdd a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={0.34u*wp} ad={0.34u*wp} ps={2*wp+0.68u} pd={2*wp+0.68u}
 .ends cell_pad
 
-* One side: carrier head, select head, two equal chains, pre-driver and power stage
+* One side, heads to power inverter
 .subckt cell_side vdd vss carrier carrier_n enable_or enable_and select_i enable_i select_q enable_q
 + bottom weight=1 wn1=1.4u wp1=3.3u wn2=0.32u wp2=0.73u wn3=0.57u wp3=1.33u wn4=1u wp4=2.4u
 + wn5=1.8u wp5=4.3u wnd=1.7u wpd=4.5u wnp=1.8u wpp=4.3u
@@ -100,13 +100,15 @@ XB4 vdd vss select_3 select_4 cell_inv wn={wn4*chain} wp={wp4*chain} fingers={we
 XA5 vdd vss carrier_4 carrier_5 cell_inv wn={wn5*chain} wp={wp5*chain} fingers={weight}
 XB5 vdd vss select_4 select_5 cell_inv wn={wn5*chain} wp={wp5*chain} fingers={weight}
 
-* Pre-driver at a fan-out of about 1.5 into the power inverter
+* Pre-driver
+* Sized at a fan-out of about 0.8 into the power inverter, below the planned 1.5, to speed its
+* edges at the slow corner, where the single pulses still come out short.
 XPD vdd vss carrier_5 select_5 gate cell_predrive wn={wnd*weight} wp={wpd*weight} fingers={weight}
 
 * Power inverter
-* About 340 ohm a unit at typical, 9 ps with the 25.9 fF unit capacitor. Against the earlier
-* 460 ohm this adds about 0.16 pF of gate per side over 63 units, and with the larger
-* pre-driver about 1.5 mW of driver power at full code.
+* The NMOS gives about 345 ohm a unit at typical, 9 ps with the 25.9 fF unit capacitor, which
+* bounds the kick on a held drain. Against the earlier 1.6u it adds about 20 fF of gate a side
+* over 63 units, about 0.1 mW at full code by C V^2 f. The PMOS stays at 4.3u (about 490 ohm).
 XPW vdd vss gate bottom cell_inv wn={wnp*weight} wp={wpp*weight} fingers={2*weight}
 .ends cell_side
 
