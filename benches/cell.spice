@@ -39,10 +39,10 @@ cell testbench
 .param e11={e0+11*state_length}
 
 * Sign changes
-* Each change is placed where the data of the new state reach the cells (data_delay is about
-* 280, 370 and 520 ps at fast, typical and slow), at the nearest middle of an LO quarter in which
-* the swapped phases are equal, as the phase selector would make it, so the bench lines switch
-* without a glitch.
+* Each change is placed about where the data of the new state reach the cells, 280, 370 and
+* 520 ps after the data edge at fast, typical and slow (data_delay measures 249, 369 and 589 ps),
+* at the nearest middle of an LO quarter in which the swapped phases are equal, as the phase
+* selector would make it, so the bench lines switch without a glitch.
 .param data_guess={vdd < 1.14 ? 520p : (vdd > 1.26 ? 280p : 370p)}
 .param change_10={lo_start+period/8+floor((e3+data_guess-lo_start-period/8)/(period/2)+0.5)*period/2}
 .param change_11={lo_start+3*period/8+floor((e6+data_guess-lo_start-3*period/8)/(period/2)+0.5)*period/2}
