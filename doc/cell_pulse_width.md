@@ -67,7 +67,7 @@ The I and Q paths of a cell differ by up to 1.7 ps at typical, most on the N sid
 
 ## Slow corner
 
-At slow the single pulses come out 17 to 93 ps wide on the cell bench, the weight-1 cell narrowest, while the merged pulses stay within 7 ps of half a period. The pre-driver inputs have 10-90 % edges of about 45 ps, the pre-driver output about 50 ps and the bottom plate about 70 ps, so a 102 ps pulse no longer reaches the rails at the bottom plate (0.90 V peak at 1.08 V in the two-cell deck). These attempts were made on the two-cell deck at slow:
+At slow the single pulses come out 17 to 93 ps wide on the cell bench, the weight-1 cell narrowest, while the merged pulses stay within 7 ps of half a period. The pre-driver inputs have 10-90 % edges of about 45 ps, the pre-driver output about 50 ps and the bottom plate about 70 ps, so a 102 ps pulse no longer reaches the rails at the bottom plate. In the two-cell deck with the balun load the weight-1 cell's single pulses peak at about 0.75 V at the bottom plate, against 1.08 V for its merged pulses, and the pre-driver output only touches vss for a moment. These attempts were made on the two-cell deck at slow:
 
 | Attempt | Change | I pulse, merged pulse at slow |
 |---|---|---|
@@ -81,3 +81,7 @@ Each attempt that widened the single pulses widened the merged ones by as much o
 ## Device voltage
 
 At typical the power inverter drains reach 1.37 V against vdd (the bottom plate undershoots vss by 0.17 V), and the shunt capacitors see 1.46 to 1.48 V from outp and outn to vss. The top plates swing from vcm by about 0.9 V with every cell switching at once. Both exceed the budget of 0.1 V past a rail. At fast the drains reach 1.42 V against vdd and the shunt capacitors 1.71 V. At slow the exact terms stay at or below 1.24 V, and only the logic bound of the weight-1 cell (1.58 V) misses the row, so a tighter measure of the logic devices could meet it there. The largest figure at typical, 1.70 V, is the conservative logic bound of the weight-1 cell. The exact terms reach 1.48 V (shunt capacitors) and 1.37 V (power inverter drains), so the row fails at typical without the bound as well.
+
+## Planted fault
+
+`tests/faults/carrier_head_two_branches.patch` gives the carrier head a second enabled branch on the carrier (d_i AND d_q), so two branches drive the head output when both data bits are on. On the cell bench it moves merged_centre_ps from 1.51 to 7.56 ps at typical and from 3.35 to 6.86 ps at fast, and at slow the bench stops because a merged pulse goes missing in sign state 01. The row it names, cell_merged_centre, is not met by the clean cell at any corner yet, so the fault stands open until it is.
