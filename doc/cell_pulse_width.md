@@ -17,7 +17,7 @@ The cell testbench (`signoff sim signoff/txdac.toml cell --corner typ`) gives th
 | Weight 2 | 94.5 | 96.6 | 206.7 to 208.7 | 271 |
 | Weight 1 | 100.5 | 102.7 | 213.5 to 214.8 | 282 |
 
-The worst error in this run is 10.7 ps (pulse_err_ps), on the merged pulse of the weight-1 cell. The later CI run at commit 5480f75 read 11.2 ps, after the clock core was rebalanced. The weight-8 cells meet the limit for separate pulses and miss it by up to 5.8 ps for merged ones. Narrow pulses lose more width than merged ones, because the nodes do not fully settle between edges. The cell gates hold I against Q within 0.14 ps (iq_skew_ps).
+The worst error in this run is 10.7 ps (pulse_err_ps), on the merged pulse of the weight-1 cell. The later CI run at commit 5480f75 read 11.2 ps. The weight-8 cells meet the limit for separate pulses and miss it by up to 5.8 ps for merged ones. Narrow pulses lose more width than merged ones, because the nodes do not fully settle between edges. The cell gates hold I against Q within 0.14 ps (iq_skew_ps).
 
 Note that the testbench must not name a vector eq, ne, gt, lt, ge or le. The ngspice expression parser reads these as comparison operators, and an earlier version of the testbench silently left the Q pulse errors out of pulse_err_ps this way.
 
