@@ -7,7 +7,9 @@ fullcode: whole circuit at full code, I = Q = +63
 set num_threads=1
 set xtrtol=7
 save v(rf) v(vdd) i(vdd) v(xdut.xcore.lo0) v(xdut.xcore.lo180)
-tran 5p 72.3n
+* A 10 ps cap is the only setting that CI can afford. It reads the image about 1.8 dB better than a
+* converged run (doc/simulation_time.md).
+tran 5p 72.3n 0 10p
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n

@@ -8,7 +8,9 @@ set num_threads=1
 set xtrtol=7
 save v(rf) v(vdd) v(xdut.xcore.lo0) v(xdut.xcore.lo180) v(xdut.xcore.lo270) v(xdut.xcore.xsel.c2)
 + v(xdut.xcore.ip_sel) v(xdut.ip) v(xdut.xarray.ip_end) v(xdut.xarray.di0)
-tran 5p 72.3n
+* A 10 ps cap is the only setting that CI can afford. It reads the image about 1.8 dB better than a
+* converged run (doc/simulation_time.md).
+tran 5p 72.3n 0 10p
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n

@@ -127,3 +127,154 @@ later part, the table says so and the part stands in ``signoff/pending``.
        stability and start-up rows, and the measurement still covers the power stage
        and coupling capacitors alone.
      - ``stress.device_vmax_v`` (row ``device_vmax``, in ``signoff/pending``).
+
+Second reading
+--------------
+
+The first circuit's block benches were run again with plots of the cell chains, the
+ssb bench at typical was rerun in full, and the revised plan was read against the
+specification with an ideal-switch model of the new cell. These findings came out of
+that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - At the slow corner the 102 ps pulses die at the first and second driver stages of
+       every cell, weight 8 included.
+     - Blocks function, power, image and C-IMD3 at slow
+     - The 25 % product is formed in the pre-driver, and every stage before it carries
+       50 % signals.
+     - Not fixed yet. The cell that forms the pulse at its pre-driver was tried and
+       missed its rows (``doc/cell_local_pulses.md``). The ``cell`` bench at slow and the
+       ``function``, ``peak_power``, ``image`` and ``cimd3`` rows at slow stay open.
+   * - R15
+     - The merged-pulse window opened at slow before the data reached the cells.
+     - Mis-measures widths at slow
+     - Windows open at least two LO periods after the data are seen at the cell.
+     - Not yet. The tried cell's bench opened its windows after the data (commit
+       907b9a8). The array's bench still has the old windows, and finds no pulse at slow.
+   * - R16
+     - Weights were read while the envelope still rose (7.55 for 8).
+     - Feeds wrong weights to the model
+     - Weights averaged over settled periods.
+     - Not yet. The tried cell's bench averaged settled periods; the array's bench does
+       not.
+   * - R17
+     - vcm sat at 0.453 vdd, settled in 4.7 ns, stepped 0.15 V on a code change and rippled
+       0.14 V peak through 3.8 pF.
+     - Raises device voltage
+     - A stiffer top-plate bias with more MIM decoupling.
+     - ``leak.vcm_step_mv`` and ``leak.vcm_ripple_mv`` (rows ``vcm_step`` and
+       ``vcm_ripple``) at every corner.
+   * - R18
+     - The stress bench missed the shunt and vcm capacitors, the drivers and clock gates,
+       and full-amplitude sign changes.
+     - Leaves the 1.32 V requirement unmeasured
+     - Device voltage from three benches over every device, with sign changes in the
+       stress codes.
+     - ``stress.device_vmax_v``, ``quad.vmax_core_v`` and ``cell.vmax_cell_v``, each with a
+       row at every corner and a twin at typical and slow.
+   * - R19
+     - The balun resonated 0.84 pF while the array presented 1.32 pF, so the array saw
+       69 ohm at -30 degrees.
+     - Costs about 1 dB of output power
+     - The balun resonates the array's own capacitance, shunt included.
+     - ``load.load_phase_deg`` (row ``load_phase``) and ``peak_power`` at slow.
+   * - R20
+     - The delay from LO edge to bottom plate grew from 289 to 319 ps from weight 8 to 1.
+     - Costs C-IMD3
+     - Equal first-stage load in every cell.
+     - Not yet. The tried cell read 25.7 ps at typical (``doc/cell_local_pulses.md``); the
+       array's bench prints the four cell delays without a row.
+   * - R21
+     - The Q pulse was 2 ps longer than the I pulse while ``cell_iq_skew`` compared leading
+       edges in one sign state.
+     - Hides an image or C-IMD3 term
+     - Both edges in all four sign states.
+     - Not yet. ``cell.iq_skew_ps`` (row ``cell_iq_skew``) still compares leading edges in
+       state 00. The tried cell's bench took both edges in all four states.
+   * - R22
+     - Single 25 % pulses lost 11 ps against merged ones, and C-IMD3 read -32.0 dBc.
+     - Uses the C-IMD3 margin
+     - As R14, with the width term D held within 3 ps.
+     - The ``cimd3`` row. The row on D comes with the rebuilt cell.
+   * - R23
+     - A pulse baseband clock made each data change late by up to one time step.
+     - Biases the data phase and image
+     - The baseband clock is a PWL with a point at mid-swing.
+     - ``benches/txdac_bench.spice``; ``data_phase`` row and the integration check.
+   * - R24
+     - Gear at a 5 ps cap read the image 1.4 dB better than a tight reference.
+     - Image figures optimistic
+     - An integration setting chosen against a converged image.
+     - ``doc/simulation_time.md`` and ``timestep_check`` in ``signoff/pending``.
+   * - R25
+     - An input duty error d gives d x 204 ps of quadrature error, and every bench uses an
+       exact 50 % clock.
+     - Can cost the image row in use
+     - The datasheet states the input duty that the image rows need.
+     - Not covered yet. The input-duty sweep comes with the datasheet.
+   * - R26
+     - A carrier head with two enabled branches on one line starts merged pulses 3.5 to
+       8 ps early.
+     - Blocks C-IMD3 at slow
+     - One toggling branch in every data state.
+     - The ``cimd3`` row. The merged-centre row and a planted two-branch head come with
+       the rebuilt cell (both were tried at commit 907b9a8).
+   * - R27
+     - A pre-driver at fan-out 3 loses 5 to 8 ps of single-pulse width at slow.
+     - Blocks C-IMD3 and the width rows at slow
+     - Pre-driver fan-out about 1.5, with the supply also read at (63, 0).
+     - ``leak.supply_fs_mw`` (row ``supply_power_fs``). The pre-driver part comes with the
+       rebuilt cell.
+   * - R28
+     - A fixed first stage driving a weight-scaled second stage spreads the cell delays
+       by 17 to 45 ps.
+     - Blocks the delay-spread row
+     - Gate-only padding gives the first stage one load in every cell.
+     - Not yet, as R20.
+   * - R29
+     - Singles 4 ps narrow with merged pulses 4 ps wide meet the width row but give C-IMD3
+       of -32.4 dBc.
+     - Rows pass while C-IMD3 fails
+     - Rows on D (3 ps) and on the merged centre (1 ps).
+     - The ``cimd3`` row. The D and merged-centre rows come with the rebuilt cell.
+   * - R30
+     - The new cell brings the whole circuit to about 1,500 MOS, and CI to 67 to 93 minutes.
+     - Threatens the CI time
+     - MOS and CPU budgets, and the integration check first.
+     - CPU minutes per bench and corner, and the CI wall time, in the README.
+   * - R31
+     - The a and b roles swap with the sign state, so an a/b skew makes C-IMD3.
+     - Misplaces a term
+     - C-IMD3 budget line, and widths taken per sign state.
+     - Not yet, as R21.
+   * - R32
+     - At (62, 62) the top-plate slew kicks a held drain by 0.122 V through a 12 ps unit
+       time constant.
+     - Blocks device voltage at typical
+     - Unit switch resistance times coupling capacitance at most about 9 ps.
+     - ``stress.device_vmax_v`` at typical and slow (row ``device_vmax_stress_typ_slow``).
+   * - R33
+     - The C-IMD3 budget had one duty term where two apply.
+     - Leaves 0.5 dB at the limits
+     - Both terms in the budget.
+     - Rows ``lo_duty``, ``lo_iq_duty`` and ``cimd3``.
+   * - R34
+     - A row pending at fast stops gating typical and slow too, and one row can't read three
+       benches.
+     - Leaves device voltage ungated
+     - Three device-voltage rows at every corner, each with a twin at typical and slow.
+     - The twin rows in CI.
+   * - R35
+     - Only the whole ssb bench measured the data phase and sign lag.
+     - Blocks the model's agreement
+     - A short deck of its own gives both.
+     - ``benches/phase.spice``. The model that reads it comes later.

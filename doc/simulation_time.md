@@ -42,4 +42,23 @@ The image of the two runs agrees within 0.05 dB, inside the 0.5 dB that the chec
 | data_phase_ps | 8.9 | 8.2 |
 | sign_lag_ps | -9.3 | -9.6 |
 
-Here the image differs by 1.4 dB, which fails the 0.5 dB check, and the production setting reads the better value. The image row and its stretch row are met under both settings, but the image figures of the whole-circuit benches can be about 1.5 dB optimistic near -48 dBc. A setting between the two (a 2 ps cap, or reltol 3e-4) has not been tried yet. Until one passes the check at an affordable CPU time, the check stands open in `signoff/pending`.
+Here the image differs by 1.4 dB, which fails the 0.5 dB check, and the production setting reads the better value.
+
+## Convergence of the image
+
+The image is 0.4 % of the tone, so it needs a far smaller numerical error than the waveform. The check was therefore run again with both integration methods at tight settings, on the 72.3 ns ssb bench at typical with the baseband clock as a PWL (first circuit, schematic, KLU). Each run was a `signoff sim` of a copy of the deck with its own step cap and options, on one thread, with six to ten runs sharing the 8 cores. The trapezoidal run at 10 ps took 16.3 CPU minutes here and 16.4 on a quieter machine earlier, so the sharing changed the CPU times little.
+
+| Method | Step cap | reltol | image_dbc | tone_dbm | cimd3_dbc | data_phase_ps | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| gear | 1 ps | 1e-4 | -47.80 | 1.518 | -31.72 | 7.81 | 85.9 |
+| trap | 1 ps | 1e-4 | -47.77 | 1.518 | -31.71 | 7.83 | 85.6 |
+| gear | 2 ps | 1e-4 | -47.95 | 1.517 | -31.76 | 7.60 | 50.2 |
+| trap | 2 ps | 1e-4 | -47.77 | 1.517 | -31.72 | 7.70 | 48.7 |
+| trap | 5 ps | 1e-3 | -48.28 | 1.513 | -31.79 | 7.49 | 23.9 |
+| trap | 7 ps | 1e-3 | -48.51 | 1.509 | -31.88 | 6.87 | 20.7 |
+| trap | 10 ps | 3e-4 | -48.14 | 1.511 | -32.05 | 7.94 | 26.8 |
+| trap | 10 ps | 1e-3 | -49.57 | 1.500 | -31.93 | 6.56 | 16.3 |
+
+The two methods agree within 0.03 dB at 1 ps, and trapezoidal integration gives the same image at 2 ps, so the converged image of this record is -47.78 dBc. Within 0.5 dB of it lie trapezoidal at 10 ps with reltol 3e-4 (0.36 dB, 26.8 CPU minutes) and, just at the edge, trapezoidal at 5 ps (0.50 dB, 23.9 CPU minutes). No setting within 0.5 dB comes near the budget of 14 CPU minutes for a 72 ns run, and the CI job would then need about 100 minutes.
+
+CI therefore runs the cheapest setting, trapezoidal integration with a 10 ps cap at the default tolerance (`method=trap klu` and `tran 5p STOP 0 10p`). It reads the image 1.8 dB better than the converged value, and tone, C-IMD3, data phase and sign lag within 0.2 dB, 0.3 dB, 1.3 ps and 0.3 ps. The image figures of the whole-circuit benches can therefore be up to about 1.8 dB optimistic, and `timestep_check` stays open in `signoff/pending` with that offset.
