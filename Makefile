@@ -4,7 +4,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
 LEAK_SWITCH ?= 17
-STRESS_HOLD ?= 3
+STRESS_HOLD ?= 2
 CODES := $(addprefix $(BUILD)/codes/,ssb.txt fullcode.txt leak.txt stress.txt)
 
 .PHONY: all logic codes test signoff ssb divider tables clean

@@ -9,6 +9,7 @@ from pathlib import Path
 RESET_CYCLES = 2
 AMPLITUDE = 44.6
 STRESS_CODES = [(63, 63), (63, 1), (1, 63), (62, 62), (63, -1), (62, 0), (0, 62)]
+SIGN_CHANGES = {"i": [(63, 0), (-63, 0), (63, 0)], "q": [(0, 63), (0, -63), (0, 63)]}
 
 
 def round_half_away(value):
@@ -38,15 +39,31 @@ def table(codes, loop_to, title):
     return "\n".join(rows) + "\n"
 
 
+def stress_codes(hold):
+    """Each worst code for hold cycles, and a full-amplitude sign change of each channel, one cycle a step.
+
+    The I sign change follows (62, 0) and the Q sign change follows (0, 62), so that each starts from a
+    settled neighbour of its own full-scale code.
+    """
+    sequence = []
+    for code in STRESS_CODES:
+        sequence += [code] * hold
+        if code == (62, 0):
+            sequence += SIGN_CHANGES["i"]
+        if code == (0, 62):
+            sequence += SIGN_CHANGES["q"]
+    return sequence
+
+
 def code_sets(leak_switch, stress_hold):
     ssb = ssb_codes()
     leak = [(0, 0)] * leak_switch + [(63, 0)]
-    stress = [code for code in STRESS_CODES for _ in range(stress_hold)]
+    stress = stress_codes(stress_hold)
     return {
         "ssb": table(ssb, 0, "single-sideband tone, A = 44.6, 16 codes repeated"),
         "fullcode": table([(63, 63)], 0, "I = Q = +63"),
         "leak": table(leak, len(leak) - 1, f"I = Q = 0 for {leak_switch} cycles, then I = +63, Q = 0"),
-        "stress": table(stress, 0, f"held codes, {stress_hold} cycles each, repeated"),
+        "stress": table(stress, 0, f"worst codes {stress_hold} cycles each, sign changes one cycle a step, repeated"),
     }
 
 
@@ -54,7 +71,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/codes", help="folder for the tables")
     parser.add_argument("--leak-switch", type=int, default=17, help="baseband cycles of zero code before full scale")
-    parser.add_argument("--stress-hold", type=int, default=3, help="baseband cycles for each stress code")
+    parser.add_argument("--stress-hold", type=int, default=2, help="baseband cycles for each worst stress code")
     arguments = parser.parse_args()
     if arguments.leak_switch < 1 or arguments.stress_hold < 1:
         sys.exit("make_codes.py: --leak-switch and --stress-hold must be at least 1")
