@@ -1,16 +1,18 @@
 * Balun model
 
 * Lumped transformer for the testbench, not part of the IP. Each primary half and the secondary carry a
-* series loss of wL/10, so every winding has Q = 10 at 2.45 GHz. The 5.34 nH primary (both halves
-* with their mutual term) resonates the array's 0.84 pF differential capacitance, and the turns
-* ratio presents 80 ohm differential at resonance. Insertion loss is about 1.1 dB.
+* series loss of wL/10, so every winding has Q = 10 at 2.45 GHz. The primary (both halves with their
+* mutual term, 3.18 nH differential) resonates the array's 1.32 pF of differential output capacitance,
+* shunt capacitors included, and the turns ratio presents 80 ohm differential at resonance. With the
+* array's own loss in parallel the summing nodes see about 68 ohm, real within a degree at typical.
+* Insertion loss is about 0.85 dB.
 .subckt balun outp outn ct rf
-LPA outp pa 1.405n
-RPA pa ct 2.16
-LPB ct pb 1.405n
-RPB pb outn 2.16
-LS rf sa 4.56n
-RS sa 0 7.02
+LPA outp pa 0.838n
+RPA pa ct 1.29
+LPB ct pb 0.838n
+RPB pb outn 1.29
+LS rf sa 2.378n
+RS sa 0 3.66
 KPP LPA LPB 0.9
 KPAS LPA LS 0.9
 KPBS LPB LS 0.9
