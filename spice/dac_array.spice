@@ -92,18 +92,20 @@ XSP outp vss cparasitic c=60f
 XSN outn vss cparasitic c=60f
 
 * Summing node shunt capacitors
-* About 1 pF each slows the top-plate edges, which kick the drains of held cells past the rails.
-* At the fast corner this lowers the worst device voltage from 1.77 V to 1.56 V for about 0.7 dB of output power.
-XSHP outp vss cap_cmim w=25.8u l=25.8u
-XSHN outn vss cap_cmim w=25.8u l=25.8u
+* Slow the top-plate edges that kick the drains of the cells through their coupling capacitors.
+* With the balun tuned to the total capacitance, 1 pF a side costs no output power at typical
+* (8.84 dBm at full code against 8.54 dBm with none), costs about 0.8 mW of supply at (63, 0), and lowers the
+* worst power-stage voltage at typical from 1.57 V to 1.38 V. A second pF gains only 10 mV more.
+* Return them to vcm, not vss, so that each sees the output swing alone rather than vcm plus the swing.
+XSHP outp vcm cap_cmim w=25.8u l=25.8u
+XSHN outn vcm cap_cmim w=25.8u l=25.8u
 
 * Top-plate bias
-* The port vcm is added to the planned ports, so that the balun's centre tap takes this bias
-* instead of a bias fed from outside the IP.
-* About 0.42 vdd, which balances an idle cell's capacitor against a cell held at vdd in the
-* worst codes at the fast corner. The 500 ohm source settles with the decoupling and the array
-* capacitance in about 4 ns.
-XRTOP vdd vcm vss rppd w=2u l=8.5u
-XRBOT vcm vss vss rppd w=2u l=7u
-XCDEC vcm vss cap_cmim w=50u l=50u $ low common-mode impedance at 4.9 GHz for the balun centre tap
+* The port vcm feeds the balun's centre tap, so the IP biases its own top plates.
+* Every idle cell holds its bottom plate at vss, so its coupling capacitor sees vcm plus the top-plate
+* swing, while a switching cell's sees about half the supply. A bias of 0.45 vdd keeps the idle ones
+* below 1.32 V at typical with the full-code swing of about 0.76 V.
+XRTOP vdd vcm vss rppd w=2u l=4.84u $ 660 ohm
+XRBOT vcm vss vss rppd w=2u l=3.92u $ 540 ohm, 297 ohm source at 1.2 mW
+XCDEC vcm vss cap_cmim w=213u l=213u $ 68 pF holds the step at a code change below 40 mV at every corner
 .ends dac_array
