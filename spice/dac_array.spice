@@ -93,12 +93,13 @@ XSN outn vss cparasitic c=60f
 
 * Summing node shunt capacitors
 * Slow the top-plate edges that kick the drains of the cells through their coupling capacitors.
-* With the balun tuned to the total capacitance, 1 pF a side costs no output power at typical
-* (8.84 dBm at full code against 8.54 dBm with none), costs about 0.8 mW of supply at (63, 0), and lowers the
-* worst power-stage voltage at typical from 1.57 V to 1.38 V. A second pF gains only 10 mV more.
+* With the balun tuned to the total capacitance, the shunt costs no output power at typical
+* (8.79 dBm at full code with 2 pF a side against 8.54 dBm with none) and about 1.3 mW of supply at
+* (63, 0). It lowers the worst power-stage voltage from 1.57 V to 1.37 V at typical, and from 1.54 V
+* with 1 pF to 1.51 V at fast.
 * Return them to vcm, not vss, so that each sees the output swing alone rather than vcm plus the swing.
-XSHP outp vcm cap_cmim w=25.8u l=25.8u
-XSHN outn vcm cap_cmim w=25.8u l=25.8u
+XSHP outp vcm cap_cmim w=36.5u l=36.5u $ 2 pF
+XSHN outn vcm cap_cmim w=36.5u l=36.5u
 
 * Top-plate bias
 * The port vcm feeds the balun's centre tap, so the IP biases its own top plates.
