@@ -1,35 +1,40 @@
 # Device voltage in the power stage
 
-The coupling capacitors' top plates sit at the centre-tap bias and swing with the output, while each bottom plate is held at vss or vdd by its power inverter. A cell that stays at vss sees the bias plus the top-plate swing, and a cell that stays at vdd sees vdd minus the bias plus the swing. The bias divider gives about 0.42 vdd, which balances the two. A shunt capacitor of about 1 pF from each summing node to vss slows the top-plate edges. Every terminal pair of the power stage and the coupling capacitors must stay at or below 1.32 V at the fast corner.
+Each cell's power inverter holds its bottom plate at vss or vdd, and the top plates swing about vcm with the output. Three kinds of device see the largest voltages:
 
-## Results at the fast corner
+- An idle cell (no data) holds its bottom plate at vss, so its coupling capacitor sees vcm plus the top-plate swing. The bias of 0.45 vdd keeps this below 1.32 V at typical with the full-code swing of about 0.76 V.
+- The shunt capacitors (2 pF a side) return to vcm and see the swing alone. The decoupling capacitor sees vcm.
+- A drain that leaves its rail puts more than the supply across the transistor that is off. Two mechanisms do this. The top-plate edges push a displacement current through the coupling capacitor of a held cell and its on switch, which kicks the drain by the unit switch resistance times the unit coupling capacitance times the top-plate slew rate. A switching cell at a single-pulse code, such as (63, 1), carries load current backwards through its on switch for part of the period and is pulled past the rail by that current times its resistance.
 
-A testbench of the array with bench-driven LO lines (sign state 00) held each code for eight LO periods at the fast corner (ff, 1.32 V, -20 C). The largest voltage of each code is taken over every terminal pair of both power inverters and both coupling capacitors of every cell. Output power is the carrier into 50 ohm over the last two periods of the code.
+The stress bench (`benches/stress.spice`) drives the whole circuit through the worst codes (63, 63), (63, 1), (1, 63), (62, 62), (63, -1), (62, 0) and (0, 62), each for two baseband cycles, and through a full-amplitude sign change of each channel (I from +63 to -63 and back with Q at 0, then Q likewise). It starts from a settled vcm and reports `device_vmax_v`, the largest voltage over every terminal pair of both power inverters of every cell, every coupling capacitor, both shunt capacitors and the decoupling capacitor. Two rows read it: `device_vmax` at every corner, and `device_vmax_stress_typ_slow` at typical and slow.
 
-| Code | Worst pair, no shunt (V) | Worst pair, 1 pF shunt (V) | Output, no shunt (dBm) | Output, 1 pF shunt (dBm) |
-|---|---|---|---|---|
-| (63, 63) | 1.66, capacitor | 1.43, capacitor | 9.35 | 8.77 |
-| (63, 1) | 1.58, NMOS drain | 1.48, NMOS drain | 6.35 | 5.87 |
-| (1, 63) | 1.48, gate to drain | 1.45, gate to drain | 6.29 | 5.81 |
-| (62, 62) | 1.77, PMOS drain | 1.54, PMOS drain | 9.23 | 8.64 |
-| (62, 0) | 1.67, PMOS drain | 1.56, PMOS drain | 6.18 | 5.66 |
-| (0, 62) | 1.67, PMOS drain | 1.56, PMOS drain | 6.21 | 5.72 |
+## Shunt capacitance against output power
 
-The shunt lowers the worst figure from 1.77 V to 1.56 V. It costs output power, with the balun left as it is, and lowers the array supply a little. The same testbench at full code gives:
+With the balun retuned to the array's total capacitance, a shunt capacitor costs no output power, because the inductor resonates it away and the lower inductance loses less. Its costs are supply power and area. The table comes from a short deck of the array alone (schematic, first cell design): bench-driven LO lines through 50 ohm in sign state 00, with the quad bench's edges at the corner, the balun model into 50 ohm retuned for each shunt, and the codes (63, 0), (63, 63), (62, 62), (63, 1), (1, 63), (62, 0) and (0, 62) in turn, 5 to 12 LO periods each. The I and Q data change together at the data sources, not in the middle of a pulse.
 
-| Corner | Output, no shunt (dBm) | Output, 1 pF shunt (dBm) | Array supply, no shunt (mW) | Array supply, 1 pF shunt (mW) |
-|---|---|---|---|---|
-| typ | 8.53 | 7.79 | 32.5 | 29.2 |
-| fast | 9.35 | 8.77 | 39.5 | 37.6 |
+| Shunt a side | Bias | Worst pair at typ (V) | Worst pair at fast (V) | Full code at typ (dBm) | Full code at fast (dBm) | Array supply at (63, 0), typ (mW) |
+|---|---|---|---|---|---|---|
+| none | vdd/2, 36 pF | 1.571 | | 8.54 | | 28.0 |
+| 1 pF to vss | vdd/2, 36 pF | 1.382 | | 8.84 | | 28.8 |
+| 0.5 pF to vcm | 0.45 vdd, 56 pF | 1.423 | | 8.79 | | 28.9 |
+| 1 pF to vcm | 0.45 vdd, 56 pF | 1.381 | 1.543 | 8.84 | 9.57 | 29.2 |
+| 2 pF to vcm | 0.45 vdd, 56 pF | 1.371 | 1.506 | 8.79 | 9.47 | 29.5 |
 
-The slow corner gives no figure, because the cells do not pass their 25% pulses there. Code (63, -1) needs a change of sign state and was not run here.
+The array carries 2 pF a side. The first pF lowers the worst pair by about 0.19 V at typical. The second gains only 10 mV at typical and 37 mV at fast, for about 0.3 mW of supply and 0.05 dB of output power, because the top-plate edges are then set by the switching cells' own switch resistance and coupling capacitance more than by the node. With the 1 pF shunt the slow corner read 1.188 V and 6.49 dBm at full code (at slow the first cell passes no single 25 % pulse, so only the full-code figure means anything there).
 
-## Cause
+With 1 pF to vss and vcm at vdd/2, the shunt capacitor itself reached 1.37 V at typical (outp peaked at 1.374 V at full code). Returning the shunt to vcm and lowering the bias to 0.45 vdd removed that term. The worst coupling capacitor then read 1.24 V at typical, and the worst pair moved to the power MOS drains.
 
-The worst pairs are on held cells, mostly the weight-1 cell (X9). Its coupling capacitor carries the displacement current of the top-plate edges through the switch that is on, so its drain leaves the rail by that current times the switch resistance. Every unit has about 460 ohm of switch and 26 fF of coupling (about 12 ps), and a top-plate edge of about 25 mV/ps then moves the drain by about 0.3 V. At the fast corner the rail is 1.32 V itself, so any such excursion puts more than 1.32 V across the off device and across gate and drain of the on device. A switching cell that carries reverse load current at its edge does the same.
+## Where the worst pair sits
 
-The top plate also swings by more than the supply. With the array capacitance resonated at about 80 ohm, the tank has a Q near 1, so the top-plate edges follow the bottom plates almost fully and then ring. This sets the capacitor figure at (63, 63).
+At typical every worst pair is a PMOS drain to source voltage, with the drain below vss. In the short deck it was a weight-8 cell switching at (1, 63) or (63, 1) (reverse current) and the weight-1 cell while idle (kick). At fast, with 2 pF, the weight-1 cell's PMOS drain read 1.43 V while idle at (62, 62), 1.47 V while idle at (62, 0) and (0, 62), and 1.41 V while switching at (63, 0). The figure of 1.506 V came from a weight-8 cell 0.5 ns after the code change from (62, 62) to (63, 1), where the short deck changes I and Q together at the data sources.
 
-## Limit
+## Fast corner
 
-The 1.32 V limit is out of reach for the MOS pairs while the power stage runs from the 1.32 V supply, because the drain of every held cell must leave the rail by a finite amount. The shunt and a lower unit switch resistance only shrink the excursion. Either one costs output power or driver power, and the slow corner has no power margin to spend until the cells pass their pulses there. A power-stage rail below 1.32 V by more than the excursion would meet the limit, but it needs a regulator with its own stability and start-up checks, which the architecture does not have.
+At the fast corner the supply is 1.32 V, the limit itself. Every excursion of a drain past its rail therefore appears in full as a violation, whatever its size, and `device_vmax` at every corner stays open with its best figure in `signoff/pending`.
+
+| Attempt | Change | Worst pair at fast (V) |
+|---|---|---|
+| 1 | 1 pF shunt returned to vcm, bias 0.45 vdd, balun retuned | 1.543 |
+| 2 | 2 pF shunt, balun retuned | 1.506 |
+
+The floor follows from the kick. The first cell has about 460 ohm and 26 fF per unit (12 ps). In the short deck at fast with 2 pF, the top-plate edges peaked at 16 to 22 mV/ps, and the idle weight-1 cell's drain left vss by 0.11 to 0.15 V, a little less than 12 ps times the peak slew because the edge is not much longer than the time constant. A shunt slows the edges only as far as the switching cells' own time constant allows, which is why the second pF gained little. Reaching 1.40 V at fast needs the excursion below 80 mV, less than half of the 0.19 V measured. A stronger unit switch (9 ps instead of 12) scales both mechanisms by about three quarters, to roughly 1.46 V. A lower load resistance scales the swing and the slew together, but costs output power in proportion at every corner, and the slow corner has about 0.5 dB to spend. Meeting 1.32 V at fast needs the power stage on an internal rail below the supply by more than the excursion.
