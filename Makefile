@@ -3,7 +3,7 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 BUILD := build
-LEAK_SWITCH ?= 17
+LEAK_SWITCH ?= 16
 STRESS_HOLD ?= 2
 CODES := $(addprefix $(BUILD)/codes/,ssb.txt fullcode.txt leak.txt stress.txt)
 

@@ -13,7 +13,7 @@ set num_threads=1
 set xtrtol=7
 save v(rf) v(vdd) i(vdd) v(vcm) v(ti0) v(xdut.xcore.lo0) v(xdut.xcore.lo180)
 * Cap the step at 10 ps, which costs about 0.7 of the time of a 5 ps cap on this circuit
-tran 5p 127.7n 0 10p
+tran 5p 126.1n 0 10p
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n
@@ -32,11 +32,11 @@ let div_start_ns = div_start*1e9
 print div_start_ns
 
 * Records, 128 LO periods each
-* Zero code from 10 ns. Full scale reaches the thermometer lines near 65.3 ns and the second record
-* must start at least 10 ns later, which the deck checks below.
+* Zero code from 10 ns. Full scale reaches the thermometer lines near 63.3 ns, just after the first
+* record ends, and the second record must start at least 10 ns later, which the deck checks below.
 let record = 128/2.45e9
 let start = 10n
-let start2 = 75.4n
+let start2 = 73.8n
 let stop2 = start2 + record
 let switch = -1
 meas tran switch when v(ti0)=$&half rise=1
@@ -90,7 +90,7 @@ print vcm_settled_v vcm_step_mv vcm_ripple_mv
 
 * Write the load voltage for the spectrum
 echo "start_ns = 10.0" > leak_window.txt
-echo "start2_ns = 75.4" >> leak_window.txt
+echo "start2_ns = 73.8" >> leak_window.txt
 wrdata leak_load.txt v(rf)
 .endc
 .end

@@ -70,7 +70,7 @@ def code_sets(leak_switch, stress_hold):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/codes", help="folder for the tables")
-    parser.add_argument("--leak-switch", type=int, default=17, help="baseband cycles of zero code before full scale")
+    parser.add_argument("--leak-switch", type=int, default=16, help="baseband cycles of zero code before full scale")
     parser.add_argument("--stress-hold", type=int, default=2, help="baseband cycles for each worst stress code")
     arguments = parser.parse_args()
     if arguments.leak_switch < 1 or arguments.stress_hold < 1:

@@ -34,7 +34,7 @@ print div_start_ns
 
 * Worst pair over the codes
 * The worst codes, each held two baseband cycles, and the sign changes of I and Q at full amplitude
-* follow each other from about 10 ns to the end.
+* follow each other from about 11 ns to the end, the last held code cut short by the stop time.
 let device_vmax_v = 0
 
 * Shunt capacitors to vcm and the decoupling capacitor to vss

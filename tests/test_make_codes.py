@@ -82,9 +82,9 @@ def test_stress_table_loops_past_reset():
 
 
 def test_leak_table_switches_once_and_stays():
-    table = rows(make_codes.code_sets(17, 2)["leak"])
+    table = rows(make_codes.code_sets(16, 2)["leak"])
     codes = [decode(bits)[1:] for _, bits, _ in table[make_codes.RESET_CYCLES:]]
-    assert codes == [(0, 0)] * 17 + [(63, 0)]
+    assert codes == [(0, 0)] * 16 + [(63, 0)]
     last = table[-1]
     assert last[2] == last[0], "the full-scale row must loop on itself"
 
