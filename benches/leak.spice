@@ -4,9 +4,9 @@ leak: whole circuit at zero code, then at full scale I = +63, Q = 0
 .model logic_codes d_state(state_file="$ROOT/build/codes/leak.txt" clk_delay=10p reset_delay=10p)
 
 * Start the top-plate bias at its settled value
-* Its own settling (about 13 ns time constant) is no figure of this bench, and without the initial
+* Its own settling (about 20 ns time constant) is no figure of this bench, and without the initial
 * condition the zero-code record would need three more time constants in front of it.
-.ic v(vcm)={vdd/2}
+.ic v(vcm)={0.45*vdd}
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@ stress: whole circuit through the worst codes for device voltage
 .model logic_codes d_state(state_file="$ROOT/build/codes/stress.txt" clk_delay=10p reset_delay=10p)
 
 * Start the top-plate bias at its settled value
-.ic v(vcm)={vdd/2}
+.ic v(vcm)={0.45*vdd}
 
 .control
 set num_threads=1
