@@ -18,7 +18,16 @@ You can read both on the leak bench (`vcm_step_mv`, the largest excursion from t
 
 ## Results
 
-The figures below come from a short array deck (schematic): dac_array on transistors with bench-driven LO lines through 50 ohm, the balun model into 50 ohm, vcm settled at its operating point, zero code for 2 ns and then (63, 0). The step is taken over the first 4.9 ns after the switch and the ripple from 2 ns after the switch on. The rows themselves belong to the whole-circuit leak bench.
+The leak bench at typical (`signoff sim signoff/txdac.toml leak --corner typ --samples 0`, whole circuit on the schematic with its logic) read:
+
+| Figure | typ |
+|---|---|
+| vcm settled at zero code (V) | 0.540 |
+| Step after the switch to (63, 0) (mV) | 29.6 |
+| Ripple over the full-scale record (mV) | 18.1 |
+| Supply power over the full-scale record (mW) | 41.9 |
+
+The other corners come so far from a short array deck (schematic): dac_array on transistors with bench-driven LO lines through 50 ohm, the balun model into 50 ohm, vcm settled at its operating point, zero code for 2 ns and then (63, 0). The step is taken over the first 4.9 ns after the switch at the data sources and the ripple from 2 ns after it on. That deck ran with 1 pF of shunt a side, before the shunt was settled at 2 pF. With 56 pF of decoupling, going from 1 pF to 2 pF lowered the step at fast from 43.1 to 41.6 mV.
 
 | Corner | vcm (V) | Step (mV) | Ripple (mV) | Array supply at (63, 0) (mW) |
 |---|---|---|---|---|
