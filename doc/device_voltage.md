@@ -8,6 +8,14 @@ Each cell's power inverter holds its bottom plate at vss or vdd, and the top pla
 
 The stress bench (`benches/stress.spice`) drives the whole circuit through the worst codes (63, 63), (63, 1), (1, 63), (62, 62), (63, -1), (62, 0) and (0, 62), each for two baseband cycles, and through a full-amplitude sign change of each channel (I from +63 to -63 and back with Q at 0, then Q likewise). It starts from a settled vcm and reports `device_vmax_v`, the largest voltage over every terminal pair of both power inverters of every cell, every coupling capacitor, both shunt capacitors and the decoupling capacitor. Two rows read it: `device_vmax` at every corner, and `device_vmax_stress_typ_slow` at typical and slow.
 
+## Results
+
+| Run | Corner | device_vmax_v (V) | Worst pair |
+|---|---|---|---|
+| stress, whole circuit | typ | 1.369 | gate to drain of the weight-1 cell's N-side power inverter, held |
+
+The run is `signoff sim signoff/txdac.toml stress --corner typ --samples 0` on the schematic with the first cell design. In the same run the shunt capacitors peaked at 0.74 V, the decoupling capacitor at 0.57 V, and the worst PMOS drain at 1.366 V (a weight-8 cell). Both rows stand open in `signoff/pending`. The slow and fast corners of the stress bench were not run here.
+
 ## Shunt capacitance against output power
 
 With the balun retuned to the array's total capacitance, a shunt capacitor costs no output power, because the inductor resonates it away and the lower inductance loses less. Its costs are supply power and area. The table comes from a short deck of the array alone (schematic, first cell design): bench-driven LO lines through 50 ohm in sign state 00, with the quad bench's edges at the corner, the balun model into 50 ohm retuned for each shunt, and the codes (63, 0), (63, 63), (62, 62), (63, 1), (1, 63), (62, 0) and (0, 62) in turn, 5 to 12 LO periods each. The I and Q data change together at the data sources, not in the middle of a pulse.
