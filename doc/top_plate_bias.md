@@ -33,6 +33,7 @@ The other corners come so far from a short array deck (schematic): dac_array on 
 |---|---|---|---|---|
 | typ | 0.541 | 29.5 | 15.9 | 29.3 |
 | fast | 0.595 | 35.7 | 21.0 | 36.9 |
+| fast, 2 pF shunt (final) | 0.595 | 34.6 | 19.8 | 37.8 |
 | slow | 0.486 | see below | see below | |
 
 At the slow corner the present cell passes no single 25 % pulse (`doc/slow_corner.md`), so (63, 0) leaves the bottom plates still and the deck shows no step at all. The step scales with the supply and with the ratio of the coupling to the decoupling capacitance, which the capacitor corner moves together. The slow corner, at 1.08 V, will therefore sit below the typical figure once the cell switches there.
