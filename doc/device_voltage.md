@@ -44,5 +44,6 @@ At the fast corner the supply is 1.32 V, the limit itself. Every excursion of a 
 |---|---|---|
 | 1 | 1 pF shunt returned to vcm, bias 0.45 vdd, balun retuned | 1.543 |
 | 2 | 2 pF shunt, balun retuned | 1.506 |
+| 3 | 2 pF shunt, balun presenting 60 ohm instead of 80 | 1.485, with full code 0.94 dB lower (8.53 dBm) |
 
-The floor follows from the kick. The first cell has about 460 ohm and 26 fF per unit (12 ps). In the short deck at fast with 2 pF, the top-plate edges peaked at 16 to 22 mV/ps, and the idle weight-1 cell's drain left vss by 0.11 to 0.15 V, a little less than 12 ps times the peak slew because the edge is not much longer than the time constant. A shunt slows the edges only as far as the switching cells' own time constant allows, which is why the second pF gained little. Reaching 1.40 V at fast needs the excursion below 80 mV, less than half of the 0.19 V measured. A stronger unit switch (9 ps instead of 12) scales both mechanisms by about three quarters, to roughly 1.46 V. A lower load resistance scales the swing and the slew together, but costs output power in proportion at every corner, and the slow corner has about 0.5 dB to spend. Meeting 1.32 V at fast needs the power stage on an internal rail below the supply by more than the excursion.
+The floor follows from the kick. The first cell has about 460 ohm and 26 fF per unit (12 ps). In the short deck at fast with 2 pF, the top-plate edges peaked at 16 to 22 mV/ps, and the idle weight-1 cell's drain left vss by 0.11 to 0.15 V, a little less than 12 ps times the peak slew because the edge is not much longer than the time constant. A shunt slows the edges only as far as the switching cells' own time constant allows, which is why the second pF gained little. Reaching 1.40 V at fast needs the excursion below 80 mV, less than half of the 0.19 V measured. A stronger unit switch (9 ps instead of 12) scales both mechanisms by about three quarters, to roughly 1.46 V. A lower load resistance scales the swing and the slew together, but costs output power in proportion at every corner (attempt 3 gained 21 mV for 0.94 dB), and the slow corner has about 0.5 dB to spend, so the array keeps the 80 ohm balun. Meeting 1.32 V at fast needs the power stage on an internal rail below the supply by more than the excursion.
