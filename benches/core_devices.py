@@ -111,18 +111,27 @@ def main():
         out.write(".control\n")
         out.write("let vmax_core_v = 0\n")
         out.write("set vmax_core_pair = none\n")
+        blocks = sorted({name.split(".")[1] for name in pairs.values()})
+        for block in blocks:
+            out.write(f"let vmax_{block}_v = 0\n")
         for (first, second), name in pairs.items():
+            block = name.split(".")[1]
             out.write("let pair_v = -1\n")
             out.write(f"let pair_v = vecmax(abs({vector(first)} - {vector(second)}))\n")
             out.write("if pair_v < 0\n")
             out.write(f"  echo quad: no voltage for {first} or {second}\n")
             out.write("  quit 1\n")
             out.write("end\n")
+            out.write(f"if pair_v > vmax_{block}_v\n")
+            out.write(f"  let vmax_{block}_v = pair_v\n")
+            out.write("end\n")
             out.write("if pair_v > vmax_core_v\n")
             out.write("  let vmax_core_v = pair_v\n")
             out.write(f"  set vmax_core_pair = \"{name} {first} {second}\"\n")
             out.write("end\n")
         out.write(f"echo quad: terminal pairs of {len(devices)} clock-core MOS, worst $vmax_core_pair\n")
+        for block in blocks:
+            out.write(f"echo vmax_{block}_v = $&vmax_{block}_v\n")
         out.write("echo vmax_core_v = $&vmax_core_v\n")
         out.write(".endc\n")
     print(f"core_devices: wrote {args.saves} and {args.pairs}")
