@@ -54,7 +54,7 @@ The figures come from `signoff sim signoff/txdac.toml quad --corner typ --sample
 | edge_ps | 33.3 | 48.1 | 24.1 | 35 |
 | div_start_ns | 0.186 | 0.273 | | 3 |
 
-The I/Q duty difference at slow now misses. It comes from sign state 00 alone, the first state after start-up, where ip reads 50.08%, qp 50.22%, in 50.20% and qn 50.30%. In the three later states the four lines stay within 0.05% of each other. At slow the divider's output duty still moves by 0.05% per LO period at 2 ns with the dummies, against 0.02% before, which may leave the lines unsettled when state 00 is measured. The quadrature error at slow also grew from 0.26 ps to 0.63 ps, and the LO edge at slow reads 48.1 ps against 47.9 ps before. Neither is traced yet.
+The I/Q duty difference at slow now misses. It comes from sign state 00 alone, the first state after start-up, where ip reads 50.08%, qp 50.22%, in 50.20% and qn 50.30%. In the three later states the four lines stay within 0.05% of each other. At slow the divider's output duty still moves by 0.05% per LO period at 2 ns with the dummies, against 0.02% before, which may leave the lines unsettled when state 00 is measured. The quadrature error at slow also grew from 0.26 ps to 0.63 ps, and the LO edge at slow reads 48.1 ps against 47.9 ps before. Neither is traced yet. The crossed corner ss_cold (ss, 1.08 V, -20 C, `make crossings CROSSING_BENCHES=quad CROSSING_CORNERS=ss_cold`) now reads a duty error of 1.37% against 0.70% before, with vmax_core_v at 1.294 V, so the first buffer stage's trim does not hold over temperature at the slow process.
 
 ## Other attempts
 
