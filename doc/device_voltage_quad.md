@@ -32,7 +32,7 @@ Once the divider stack nodes were held (first with the ties described under Othe
 
 Each NAND2 now has a 0.5 um NMOS from output to stack node, gated by the select complement (c1_n to c4_n). While the gate is deselected, this holds the stack node near vdd - Vt, as it would be after the first rising edge of its phase. Each decode NAND has a 0.5 um NMOS between its output and its stack node, gated by the complement of its lower input, which does the same while the lower device is off. In the sign-change run the NAND2 stack nodes then stay above -0.11 V and the decode stack nodes above -0.05 V.
 
-The selector still holds the worst pairs of the core. In the sign-change run a deselected NAND2 output rose to 1.41 V when its select and phase inputs rose together (qn_y4 after the sign_q change), and the stack nodes of the NAND4 reached -0.19 V while its output rose. These are not mended.
+The selector still holds the worst pairs of the core. In the sign-change run a NAND2 output rose to 1.41 V as it was selected, when its select and phase inputs rose together (qn_y4 after the sign_q change), and the stack nodes of the NAND4 reached -0.19 V while its output rose. These are not mended.
 
 ## Results
 
