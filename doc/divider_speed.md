@@ -2,7 +2,7 @@
 
 ## Design
 
-The divider is a static CMOS master-slave divide-by-2. Two input inverters turn clk_p and clk_n into the internal clocks ckn and ckp, and a weak back-to-back pair pulls the two into step. Each latch is a pair of clocked inverters with a weak cross-coupled keeper. The clock devices sit at the rails and are three times wider than the data devices, which sit at the output, so the next latch sees only the 2/4 um data gates. Every node between a clock device and a data device carries a dummy half the width of the clock device, clocked in antiphase, which keeps the node within the rails (see Device voltage in the clock core). The master is transparent while clk_p is high and the slave while clk_n is high. Every latch output drives the next latch and one three-stage output buffer, so lo0 and lo180 come from the master through inverting buffers, and lo90 and lo270 from the slave.
+The divider is a static CMOS master-slave divide-by-2. Two input inverters turn clk_p and clk_n into the internal clocks ckn and ckp, and a weak back-to-back pair pulls the two into step. Each latch is a pair of clocked inverters with a weak cross-coupled keeper. The clock devices sit at the rails and are three times wider than the data devices, which sit at the output, so the next latch sees only the 2/4 um data gates. The master is transparent while clk_p is high and the slave while clk_n is high. Every latch output drives the next latch and one three-stage output buffer, so lo0 and lo180 come from the master through inverting buffers, and lo90 and lo270 from the slave.
 
 ## Toggle rate
 
@@ -18,6 +18,5 @@ ngspice -b benches/divider.spice
 |---|---|---|
 | slow (ss, 1.08 V, 85 C, res/cap wcs), schematic | divider_fmax_ghz = 6.0 (6.25 GHz fails) | 130 s |
 | same, after the selector's NAND2 PMOS grew from 4 to 5.75 um (`make divider`) | divider_fmax_ghz = 6.0 (6.25 GHz fails) | 147 s |
-| same, with the stack-node dummies and the output buffers retrimmed (`PDK=ihp-sg13g2 make divider`) | divider_fmax_ghz = 5.75 (6.0 GHz fails) | 174 s |
 
 The aim is 5.5 GHz or more at the slow corner, against the 4.9 GHz clock. A first version reached only about 3 GHz (see Divider latch speed).
