@@ -37,8 +37,9 @@ ssb: all
 		--out $(BUILD)/ssb_spectrum.png --title "ssb at typical, schematic"
 
 # Divider toggle-rate sweep at the slow corner
+# Name the kit, because ngspice's start-up file loads its device models by PDK.
 divider:
-	ngspice -b benches/divider.spice
+	PDK=ihp-sg13g2 ngspice -b benches/divider.spice
 
 # Block benches at the crossed corners, one run at a time, outside CI
 CROSSING_BENCHES ?= quad cell phase divider

@@ -179,8 +179,10 @@ that reading.
      - Leaves the 1.32 V requirement unmeasured
      - Device voltage from three benches over every device, with sign changes in the
        stress codes.
-     - ``stress.device_vmax_v``, ``quad.vmax_core_v`` and ``cell.vmax_cell_v``, each with a
-       row at every corner and a twin at typical and slow.
+     - ``stress.device_vmax_v`` (rows ``device_vmax`` and ``device_vmax_stress_typ_slow``) and
+       ``quad.vmax_core_v`` (``device_vmax_quad`` and its twin). The cell drivers' own devices
+       are not covered yet: the cell bench prints ``vmax_cell_v`` over the power stage and
+       coupling capacitors, with no row.
    * - R19
      - The balun resonated 0.84 pF while the array presented 1.32 pF, so the array saw
        69 ohm at -30 degrees.
@@ -260,8 +262,11 @@ that reading.
      - At (62, 62) the top-plate slew kicks a held drain by 0.122 V through a 12 ps unit
        time constant.
      - Blocks device voltage at typical
-     - Unit switch resistance times coupling capacitance at most about 9 ps.
-     - ``stress.device_vmax_v`` at typical and slow (row ``device_vmax_stress_typ_slow``).
+     - Not made. A 9 ps switch in the first cell moved the worst pair at typical by 4 mV on
+       a short array deck, because it steepens the top-plate edges too
+       (``doc/device_voltage.md``).
+     - ``stress.device_vmax_v`` at typical and slow (row ``device_vmax_stress_typ_slow``,
+       open at 1.369 V).
    * - R33
      - The C-IMD3 budget had one duty term where two apply.
      - Leaves 0.5 dB at the limits
@@ -272,7 +277,8 @@ that reading.
        benches.
      - Leaves device voltage ungated
      - Three device-voltage rows at every corner, each with a twin at typical and slow.
-     - The twin rows in CI.
+     - The twin rows of the stress and quad benches in CI. The cell bench's pair comes with
+       the rebuilt cell.
    * - R35
      - Only the whole ssb bench measured the data phase and sign lag.
      - Blocks the model's agreement

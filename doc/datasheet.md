@@ -18,13 +18,18 @@ metered-iq-txdac is one driver bank of a Cartesian RF-DAC at 2.45 GHz in IHP SG1
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -20 to 85 C |
 | Bench clock | 4.9 GHz differential, rail to rail, 25 ps edges (10 to 90 %), 50 ohm source |
-| Baseband clock | 306.25 MHz, locked to the bench clock, first edge at 1.158 ns in every testbench |
-| Load | Balun of Q 10 into 50 ohm, about 80 ohm differential at the array, centre tap on vcm |
+| Baseband clock | 306.25 MHz, locked to the bench clock, first edge at 1.260 ns in every testbench |
+| Load | Balun of Q 10 into 50 ohm that resonates the array's 1.82 pF differential output capacitance at the carrier and presents about 80 ohm differential, centre tap on vcm |
+| Top-plate bias vcm | 0.45 vdd from the array's own 297 ohm divider with 68 pF of MIM, for the balun's centre tap only |
 | Logic supply vdig | Separate, not counted in the supply power |
 
 ## Device voltage
 
-The stress testbench reports the largest voltage across any terminal pair of every power-stage MOS and every coupling capacitor. Gates inside the logic, the clock core and the cell drivers swing rail to rail and are not measured.
+The stress testbench reports the largest voltage across any terminal pair of every power-stage MOS and every coupling, shunt and decoupling capacitor, over the worst codes and full-amplitude sign changes. The quad testbench bounds every clock-core device by the spread of all core nets. The cell drivers and the data_delay replicas are not measured yet. At the fast corner the supply is 1.32 V itself, so every drain that leaves its rail exceeds the limit there (`doc/device_voltage.md`).
+
+## Load
+
+With the array held at full code, the load bench (`signoff sim signoff/txdac.toml load`, schematic) reads the impedance at the summing nodes with the balun into 50 ohm as 68.1 ohm at 0.0 degrees at typical, 61.8 ohm at -7.6 degrees at slow and 70.9 ohm at 10.5 degrees at fast. The magnitude lies below the balun's 80 ohm because the array's own loss sits in parallel (`doc/balun_load.md`).
 
 ## Results
 

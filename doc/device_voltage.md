@@ -47,3 +47,7 @@ At the fast corner the supply is 1.32 V, the limit itself. Every excursion of a 
 | 3 | 2 pF shunt, balun presenting 60 ohm instead of 80 | 1.485, with full code 0.94 dB lower (8.53 dBm) |
 
 The floor follows from the kick. The first cell has about 460 ohm and 26 fF per unit (12 ps). In the short deck at fast with 2 pF, the top-plate edges peaked at 16 to 22 mV/ps, and the idle weight-1 cell's drain left vss by 0.11 to 0.15 V, a little less than 12 ps times the peak slew because the edge is not much longer than the time constant. A shunt slows the edges only as far as the switching cells' own time constant allows, which is why the second pF gained little. Reaching 1.40 V at fast needs the excursion below 80 mV, less than half of the 0.19 V measured. A stronger unit switch (9 ps instead of 12) scales both mechanisms by about three quarters, to roughly 1.46 V. A lower load resistance scales the swing and the slew together, but costs output power in proportion at every corner (attempt 3 gained 21 mV for 0.94 dB), and the slow corner has about 0.5 dB to spend, so the array keeps the 80 ohm balun. Meeting 1.32 V at fast needs the power stage on an internal rail below the supply by more than the excursion.
+
+## Stronger unit switch
+
+A power inverter 1.34 times wider in the first cell (2.15u and 5.7u a unit, about 9 ps with the coupling capacitor) was tried on the short array deck at typical with the final 2 pF shunt and bias (plain ngspice, schematic, codes in turn as above). The worst pair moved only from 1.369 to 1.365 V, while the summing nodes swung further (outp peaked at 1.282 V against 1.240 V and dipped to -0.229 V against -0.181 V). The faster switch steepens the top-plate edges as much as it stiffens the held drains, so at typical the kick does not scale with the unit time constant as the estimate above assumed. The cell keeps its switch, and R32 of the review stays open.
