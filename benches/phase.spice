@@ -11,7 +11,7 @@ phase: data phase and sign lag, clock core with the LO line load and one data_de
 .param clk_edge=31.25p
 
 * Keep equal to bb_delay in txdac_bench.spice
-.param bb_delay=1.260n
+.param bb_delay=1.158n
 
 * Ramp both supplies
 vdd vdd 0 pwl(0 0 1n {vdd})

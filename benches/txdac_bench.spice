@@ -11,9 +11,7 @@
 .param clk_edge=31.25p
 
 * Set once so that the data change in the middle of a pulse at the cells at typical
-* A quarter LO period later than the first setting (1.158 ns), because there a sign change from 1 to 0
-* reached the selector outside its glitch-free LO quarters and left a runt on one LO line.
-.param bb_delay=1.260n
+.param bb_delay=1.158n
 
 * Ramp both supplies
 vdd vdd 0 pwl(0 0 1n {vdd})

@@ -4,7 +4,7 @@
 
 Each magnitude line passes a data_delay on its way from the kit buffer to the cells. It copies the sign path at a smaller scale: a decode NAND2 with its side input tied high, a small select driver, the multiplexer gate on its select input, a NAND4 entered on its second stack position, and four line buffer stages. The tied PMOS of both NAND gates are left out. A 4 um rppd (about 2.2 kohm) sits in front of the last stage. The replica has 20 MOS and one resistor, against 28 MOS before, which takes 160 MOS out of the whole circuit.
 
-The baseband clock phase (bb_delay in benches/txdac_bench.spice) was 1.158 ns for the figures below. It has since moved a quarter LO period later, to 1.260 ns, which leaves the data phase within 0.2 ps (`doc/sign_change_glitch.md`). The data then change in the middle of a pulse at the cells at every corner within the figures below.
+The baseband clock phase (bb_delay = 1.158 ns in benches/txdac_bench.spice) is unchanged. The data then change in the middle of a pulse at the cells at every corner within the figures below.
 
 | Figure (phase bench, schematic) | Row | typ | slow | fast |
 |---|---|---|---|---|

@@ -18,7 +18,7 @@ metered-iq-txdac is one driver bank of a Cartesian RF-DAC at 2.45 GHz in IHP SG1
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -20 to 85 C |
 | Bench clock | 4.9 GHz differential, rail to rail, 25 ps edges (10 to 90 %), 50 ohm source |
-| Baseband clock | 306.25 MHz, locked to the bench clock, first edge at 1.260 ns in every testbench |
+| Baseband clock | 306.25 MHz, locked to the bench clock, first edge at 1.158 ns in every testbench |
 | Load | Balun of Q 10 into 50 ohm that resonates the array's 1.82 pF differential output capacitance at the carrier and presents about 80 ohm differential, centre tap on vcm |
 | Top-plate bias vcm | 0.45 vdd from the array's own 297 ohm divider with 68 pF of MIM, for the balun's centre tap only |
 | Logic supply vdig | Separate, not counted in the supply power |
