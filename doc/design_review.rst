@@ -46,10 +46,11 @@ later part, the table says so and the part stands in ``signoff/pending``.
      - Can block ``image_mismatch``
      - One sigma of 1.1 ps, with L above minimum in the clock core where length spread
        dominates.
-     - The ``image_mismatch`` row runs eight fixed-seed samples of ``ssb``. Its worst sample
-       is -29.1 dBc with every clock-core gate at minimum length, so the row is open
-       (``doc/image_mismatch.md``). The quad bench under mismatch as a make target comes
-       with the mismatch work.
+     - The ``image_mismatch`` row runs eight fixed-seed samples of ``ssb``. With every
+       clock-core gate still at minimum length its worst sample read -29.1 dBc at commit
+       5480f75 and -30.04 dBc at commit 06f94ad, which meets the row by less than the
+       integration setting's possible optimism (``doc/image_mismatch.md``). The quad bench
+       under mismatch as a make target comes with the mismatch work.
    * - R5
      - A pulse-width error counts once in a merged pulse and twice in a separate pair,
        and stage asymmetry could reach 10 to 14 ps.

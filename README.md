@@ -14,37 +14,42 @@ metered-iq-txdac is a 2.45 GHz Cartesian RF-DAC driver for a radio transceiver i
                                                                     balun (Q 10) -- 50 ohm
 ```
 
-The clock core (divider, phase selector and LO buffers) makes four 50% LO phases and routes them by sign. The array has ten cells, seven thermometer cells of weight 8 and binary cells of weight 4, 2 and 1. Each cell takes one I line and one Q line, each through its own data_delay, and drives outp and outn through a capacitively coupled inverter pair. The top plates are biased from vcm, which the array makes from vdd and which feeds the balun's centre tap. The logic registers the codes, saturates -64 to -63, and sends sign, thermometer and binary lines through kit buffers on vdig.
+The clock core (divider, phase selector and LO buffers) makes four 50% LO phases and routes them by sign. The array has ten cells, seven thermometer cells of weight 8 and binary cells of weight 4, 2 and 1. Each cell takes one I line and one Q line, each through its own data_delay, and drives outp and outn through a capacitively coupled inverter pair. The top plates are biased from vcm, which the array makes at 0.45 vdd from vdd with a kit resistor divider and 68 pF of MIM, and which feeds the balun's centre tap. A 2 pF MIM shunt from each summing node to vcm slows the top-plate edges, and the balun model resonates the array's 1.82 pF differential output capacitance at 2.45 GHz. The logic registers the codes, saturates -64 to -63, and sends sign, thermometer and binary lines through kit buffers on vdig.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/txdac.toml` (the whole CI job, at commit 5480f75) on the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. A figure in bold misses its row, and each miss stands in `signoff/pending`.
+Every figure below comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit 06f94ad) on the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
 
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
-| Wanted tone at 3 dB back-off, dBm (ssb) | at least 0 | 1.51 | **-6.65** | 2.77 |
-| Peak output power at full code, dBm (fullcode) | at least 6 | 7.80 | **5.81** | 8.80 |
-| I/Q image, dBc (ssb) | -35 or better | -49.2 | **-34.5** | -41.4 |
-| I/Q image, worst of 8 mismatch samples at typ, dBc (ssb) | -30 or better | **-29.1** | | |
-| LO leakage, dBc (leak) | -40 or better | -201.9 | -52.8 | -209.1 |
-| C-IMD3, dBc (ssb) | -30 or better | -32.0 | **-3.0** | -46.3 |
-| Supply power at full code, mW (fullcode) | at most 50 at typ | 42.2 | 30.4 | 53.8 |
-| Device voltage, V (stress) | at most 1.32 | **1.393** | 1.229 | **1.553** |
-| Sign lag at the cells, ps (ssb) | within 100 | -9.3 | -48.8 | 2.0 |
-| Data change against mid-pulse, ps (ssb) | within 25 | 8.9 | **47.6** | 5.5 |
+| Wanted tone at 3 dB back-off, dBm (ssb) | at least 0 | 2.50 | **-5.46** | 3.55 |
+| Peak output power at full code, dBm (fullcode) | at least 6 | 8.79 | 6.57 | 9.46 |
+| I/Q image, dBc (ssb) | -35 or better | -49.0 | -38.0 | -41.9 |
+| I/Q image, worst of 8 mismatch samples at typ, dBc (ssb) | -30 or better | -30.0 | | |
+| LO leakage, dBc (leak) | -40 or better | -224.0 | -66.3 | -225.5 |
+| C-IMD3, dBc (ssb) | -30 or better | **-29.2** | **-3.1** | -47.9 |
+| Supply power at full code, mW (fullcode) | at most 50 at typ | 47.8 | 33.3 | 60.2 |
+| Supply power at I = +63, Q = 0, mW (leak) | at most 50 at typ | 41.9 | 11.5 | 54.1 |
+| Top-plate bias step, mV (leak) | at most 50 | 29.5 | 0.5 | 34.6 |
+| Top-plate bias ripple, mV (leak) | at most 50 | 18.2 | 0.2 | 22.6 |
+| Load phase at 2.45 GHz, degrees (load) | within 10 at typ | 0.0 | not run | not run |
+| Device voltage, power stage and array capacitors, V (stress) | at most 1.32 | **1.373** | 1.270 | **1.514** |
+| Device voltage, clock core, bound over all its nets, V (quad) | at most 1.32 | **1.744** | **1.584** | **1.884** |
+| Sign lag at the cells, ps (ssb) | within 100 | 4.0 | 2.0 | 2.1 |
+| Data change against mid-pulse, ps (ssb) | within 25 | -6.8 | -5.3 | 4.1 |
 | Divider start, ns (ssb, fullcode, leak, stress) | at most 3 | 0.87 | 0.98 | 0.81 |
-| Quadrature error, ps (quad) | at most 0.8 | 0.35 | 0.26 | 0.21 |
-| LO duty error, % (quad) | at most 0.5 | 0.33 | 0.29 | 0.08 |
-| I against Q duty, % (quad) | at most 0.2 | 0.15 | 0.07 | 0.04 |
-| LO edge at the farthest cell, ps (quad) | at most 35 | 33.2 | **47.9** | 24.1 |
-| 25 % pulse width error, ps (cell) | at most 4 | **11.2** | **no pulse** | **5.5** |
-| Cell gates, I against Q, ps (cell) | at most 0.3 | 0.09 | **no pulse** | 0.11 |
+| Quadrature error, ps (quad) | at most 0.8 | 0.49 | 0.26 | 0.22 |
+| LO duty error, % (quad) | at most 0.5 | 0.32 | 0.26 | 0.08 |
+| I against Q duty, % (quad) | at most 0.2 | 0.18 | 0.08 | 0.04 |
+| LO edge at the farthest cell, ps (quad) | at most 35 | 32.6 | **47.6** | 23.6 |
+| 25 % pulse width error, ps (cell) | at most 4 | **11.3** | **no pulse** | **5.7** |
+| Cell gates, I against Q, ps (cell) | at most 0.3 | 0.07 | **no pulse** | 0.08 |
 
-At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic.
+At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), so at I = +63, Q = 0 the array barely switches: the supply power, top-plate step and ripple of the leak bench at slow say nothing about the bias, and the cell bench stops there with no figure. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
-The spectrum above comes from the same run (ssb at typical, schematic). The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 22 dB below the tone. The stretch row for the image (-45 dBc at typical) is met on the schematic at -49.2 dBc. A run with a 1 ps step cap and `reltol=1e-4` reads -47.8 dBc, so the image figures of the CI's faster setting can be about 1.5 dB optimistic (`doc/simulation_time.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the separate 25 % pulses die in the smaller cells, which costs the tone, C-IMD3 and output power there (`doc/slow_corner.md`).
+The spectrum above comes from the same run (ssb at typical, schematic). The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The C-IMD3 at typical, -29.2 dBc, misses its row since the balun was retuned (`doc/cimd3_typical.md`), and two of the tone's four sign changes leave a runt on one LO line (`doc/sign_change_glitch.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the single 25 % pulses die in every cell, which costs the tone and C-IMD3 there (`doc/slow_corner.md`). A cell that forms the pulse at its pre-driver was tried and did not meet its rows (`doc/cell_local_pulses.md`).
 
 ## Using it
 
@@ -56,13 +61,13 @@ Run the main job, the single-sideband bench at typical, which prints its figures
 python3 -m pip install -r requirements.txt && make ssb
 ```
 
-Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build, unit tests, `signoff run signoff/txdac.toml` whole, then the open list). It takes about 95 minutes on 8 cores:
+Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build, unit tests, `signoff run signoff/txdac.toml` whole, then the open list). It takes about 56 minutes on 8 cores:
 
 ```
 bash .ci/run
 ```
 
-`make divider` runs the divider sweep at the slow corner, and `make tables` remakes the sizing tables in `sizing/tables`.
+`make divider` runs the divider sweep at the slow corner, `make crossings` runs the block benches at the crossed corners outside CI (`doc/crossed_corners.md`), and `make tables` remakes the sizing tables in `sizing/tables`.
 
 ## Ports
 
@@ -78,20 +83,20 @@ bash .ci/run
 
 ## Run time
 
-Each ngspice run is one thread. The CPU minutes at typical below were read from `time` of `signoff sim` runs of each bench at typical, and for leak and stress from the CPU time of their processes during the CI run.
+Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit 06f94ad, sampled every 15 s, so each is good to about a quarter of a minute. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
 
-| Bench | Simulated time | CPU minutes at typical |
-|---|---|---|
-| ssb | 72.3 ns | 22.5 |
-| fullcode | 72.3 ns | 22.7 |
-| leak | 127.3 ns | about 38 |
-| stress | 80 ns | about 24 |
-| quad | 12 ns, clock core with the array | about 6 |
-| cell | 9.2 ns, array alone | 3.4 |
-| logic_demo | 75 ns, logic and kit buffers | 0.15 |
-| `make divider` (slow corner sweep) | 17 clock rates | 2.5 |
+| Bench | Simulated | typ | slow | fast |
+|---|---|---|---|---|
+| ssb | 72.3 ns, whole circuit | 14.6 | 14.3 | 16.9 |
+| fullcode | 72.3 ns, whole circuit | 14.4 | 13.3 | 17.1 |
+| leak | 126.1 ns, whole circuit | 23.1 | 21.4 | 27.6 |
+| stress | 75.5 ns, whole circuit | 14.2 | 13.4 | 16.6 |
+| quad | 12 ns, clock core with the array | 3.1 | 3.1 | 2.9 |
+| cell | 9.2 ns, array alone | 1.8 | 1.6, stopped with no pulse | 1.8 |
+| load | AC, array at full code | under 0.3 | not run | not run |
+| ssb, 8 mismatch samples at typ | 72.3 ns each | 12.9 to 14.6 each | | |
 
-The whole CI job ran 29 ngspice runs (four whole-circuit benches at three corners, eight mismatch samples of ssb, and the block benches) in 93.5 minutes of wall time and 532 CPU minutes on 8 cores, against an aim of 30 minutes. The whole-circuit benches are about twice their CPU budgets (`doc/simulation_time.md`), so each sets `minutes` in `signoff/txdac.toml`.
+The whole CI job ran 27 ngspice runs in 55.7 minutes of wall time and 329 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. Each whole-circuit run at typical costs about 14.5 CPU minutes against the budget of 14, so the budget is missed (R30 of `doc/design_review.rst`). `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`).
 
 ## Files
 

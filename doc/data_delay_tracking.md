@@ -20,7 +20,7 @@ These figures come from `signoff sim signoff/txdac.toml phase --corner typ,slow,
 | data_phase_ps | -6.41 | -6.04 |
 | sign_lag_ps | 4.36 | 4.03 |
 
-The same ssb run gave a tone of 1.51 dBm, an image of -48.7 dBc and a C-IMD3 of -31.9 dBc.
+The same ssb run gave a tone of 1.51 dBm, an image of -48.7 dBc and a C-IMD3 of -31.9 dBc. In the CI job at commit 06f94ad (trapezoidal integration, new top-plate bias and balun) the whole ssb bench read a data phase of -6.8, -5.3 and 4.1 ps and a sign lag of 4.0, 2.0 and 2.1 ps at typical, slow and fast.
 
 ## Phase bench
 

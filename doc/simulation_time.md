@@ -62,3 +62,5 @@ The image is 0.4 % of the tone, so it needs a far smaller numerical error than t
 The two methods agree within 0.03 dB at 1 ps, and trapezoidal integration gives the same image at 2 ps, so the converged image of this record is -47.78 dBc. Within 0.5 dB of it lie trapezoidal at 10 ps with reltol 3e-4 (0.36 dB, 26.8 CPU minutes) and, just at the edge, trapezoidal at 5 ps (0.50 dB, 23.9 CPU minutes). No setting within 0.5 dB comes near the budget of 14 CPU minutes for a 72 ns run, and the CI job would then need about 100 minutes.
 
 CI therefore runs the cheapest setting, trapezoidal integration with a 10 ps cap at the default tolerance (`method=trap klu` and `tran 5p STOP 0 10p`). It reads the image 1.8 dB better than the converged value, and tone, C-IMD3, data phase and sign lag within 0.2 dB, 0.3 dB, 1.3 ps and 0.3 ps. The image figures of the whole-circuit benches can therefore be up to about 1.8 dB optimistic, and `timestep_check` stays open in `signoff/pending` with that offset.
+
+In the CI job at commit 06f94ad, with the new data_delay and top-plate bias, the 72 to 75 ns whole-circuit runs took 13.3 to 17.1 CPU minutes (14.2 to 14.6 at typical), the 126 ns leak runs 21.4 to 27.6, and the whole job 55.7 minutes of wall time on 8 cores (README, section Run time).
