@@ -28,3 +28,27 @@ The weight-1 cell ran 25 ps behind the weight-8 cells at typical, because its si
 ## Fix
 
 Not found in this round. The 25 % pulse needs edges near 25 ps at the pre-driver and the bottom plate at the slow corner, which these devices do not give at 1.08 V and 85 C at the fan-outs that the gain from the head to the power inverter needs. The next attempt must either reach the power inverter with fewer, faster stages (for example the LO phases gating the power inverter's own stacks) or shorten the load that a single pulse sees, and it must keep the cell near 72 MOS and the array near 33 mW.
+
+# Cell with the 25 % product in the power stage
+
+## Failure
+
+Two more cells were tried on a short deck, with the product moved one step further, into the power stage itself. Each side has a carrier head and a select head (AOI22 gates of one size), two identical inverter chains that carry 50 % signals only, and a NOR2 power stage (series PMOS in both stack orders, parallel NMOS) that drives the coupling capacitor high only while both chain outputs are low. No node before the bottom plate carries a 25 % pulse. The cells and the deck are kept as a sizing study in `sizing/product_stage/`, and the figures below come from `python3 sizing/product_stage/run.py sizing/product_stage/cell_four.spice CORNER rp=2.6 hn=1u hp=2.4u` and the same with `cell_six.spice` (schematic, weight-8 and weight-1 cells on a lumped load, sign state 00, bench LO lines with the quad bench's edges).
+
+| Figure, weight-8 P side | four stages typ | slow | fast | six stages typ | slow | fast |
+|---|---|---|---|---|---|---|
+| I, Q and merged width, ps | 127.8, 121.4, 237.1 | 151.3, 151.8, 312.1 | 119.4, 115.1, 222.7 | 73.9, 63.5, 196.1 | no single pulse | 91.6, 86.8, 196.5 |
+| Width error, ps (limit 4) | 33.0 | 108.0 | 18.6 | 38.5 | | 15.3 |
+| D, ps (limit 3) | -12.1 | 9.0 | -11.8 | 58.7 | | 18.2 |
+| Carrier chain output high, % of the time | 46.1 | 38.4 | 50.1 | 56.2 | 56.3 | 57.6 |
+| Supply of both cells, I alone, mW | 7.34 | 5.27 | 9.24 | 7.52 | 4.61 | 10.17 |
+
+At slow the six-stage cell's single pulses peak at 0.29 V on the weight-8 bottom plate and 0.41 V on the weight-1 one, so they die as the first cell's do. The four-stage cell passes its single pulses at slow, but 50 ps too wide.
+
+## Cause
+
+The product of two 50 % signals is exact only while both keep their duty. A chain whose rising and falling delays differ by dt moves its output's duty by dt at every stage, and the overlap of the two chain outputs then moves by twice that. Plots of the chain outputs at slow show both lows lasting about 60 % of the period in the four-stage cell (pulses too wide) and about 42 % in the six-stage cell (pulses too short to switch the power stage). The imbalance changes sign and size between corners (the four-stage chains hold 50.1 % at fast and 38.4 % at slow), so no single PMOS to NMOS ratio holds the duty within the 1 % that a 4 ps width limit needs. The power is also out of budget. Two cells of nine units take 7.3 mW at typical with I alone, which scales to about 50 mW for the 63 units of the array against its 33 mW, because the NOR2's series PMOS doubles the gate that each chain drives and both chains of a side toggle with one data bit on.
+
+## Fix
+
+Not found. A cell whose pulse edges come from same-direction edges of its chains would not depend on their duty. A single I pulse on the P side runs from the rising edge of qn to the rising edge of in, and the Q pulse from the rising edge of ip to the rising edge of qn. But the merged pulse then needs the sum of both products, which brings the 25 % pulse back into the logic before the power stage. Complementary chains cross-coupled as in the LO buffer would hold the duty, but with the data gating at the head their outputs are not complementary in every data state, and the coupling would fight in idle cells. The first cell stays in the array.
