@@ -159,14 +159,15 @@ that reading.
      - The merged-pulse window opened at slow before the data reached the cells.
      - Mis-measures widths at slow
      - Windows open at least two LO periods after the data are seen at the cell.
-     - Not yet. The tried cell's bench opened its windows after the data (commit
-       907b9a8). The array's bench still has the old windows, and finds no pulse at slow.
+     - The ``cell`` bench opens every window two LO periods after the data reach the
+       cells, and stops with no figure when a window holds no pulse (at slow, where the
+       single pulses die).
    * - R16
      - Weights were read while the envelope still rose (7.55 for 8).
      - Feeds wrong weights to the model
      - Weights averaged over settled periods.
-     - Not yet. The tried cell's bench averaged settled periods; the array's bench does
-       not.
+     - The ``cell`` bench reads each weight from the fundamental of one settled period,
+       the fourth after the data arrive (``cell.weight_w8`` and the others, no row).
    * - R17
      - vcm sat at 0.453 vdd, settled in 4.7 ns, stepped 0.15 V on a code change and rippled
        0.14 V peak through 3.8 pF.
@@ -181,9 +182,9 @@ that reading.
      - Device voltage from three benches over every device, with sign changes in the
        stress codes.
      - ``stress.device_vmax_v`` (rows ``device_vmax`` and ``device_vmax_stress_typ_slow``) and
-       ``quad.vmax_core_v`` (``device_vmax_quad`` and its twin). The cell drivers' own devices
-       are not covered yet: the cell bench prints ``vmax_cell_v`` over the power stage and
-       coupling capacitors, with no row.
+       ``quad.vmax_core_v`` (``device_vmax_quad`` and its twin), and ``cell.vmax_cell_v``
+       (``device_vmax_cell`` and its twin) over every array gate, power inverter and capacitor.
+       All six stand open in ``signoff/pending``.
    * - R19
      - The balun resonated 0.84 pF while the array presented 1.32 pF, so the array saw
        69 ohm at -30 degrees.
@@ -194,20 +195,20 @@ that reading.
      - The delay from LO edge to bottom plate grew from 289 to 319 ps from weight 8 to 1.
      - Costs C-IMD3
      - Equal first-stage load in every cell.
-     - Not yet. The tried cell read 25.7 ps at typical (``doc/cell_local_pulses.md``); the
-       array's bench prints the four cell delays without a row.
+     - ``cell.delay_spread_ps`` (row ``cell_delay_spread``), open at 57.7 ps at typical with
+       the first cell. The tried cell read 25.7 ps (``doc/cell_local_pulses.md``).
    * - R21
      - The Q pulse was 2 ps longer than the I pulse while ``cell_iq_skew`` compared leading
        edges in one sign state.
      - Hides an image or C-IMD3 term
      - Both edges in all four sign states.
-     - Not yet. ``cell.iq_skew_ps`` (row ``cell_iq_skew``) still compares leading edges in
-       state 00. The tried cell's bench took both edges in all four states.
+     - ``cell.iq_skew_ps`` (row ``cell_iq_skew``) takes both edges in all four sign states,
+       and is open at 3.9 ps at typical with the first cell.
    * - R22
      - Single 25 % pulses lost 11 ps against merged ones, and C-IMD3 read -32.0 dBc.
      - Uses the C-IMD3 margin
      - As R14, with the width term D held within 3 ps.
-     - The ``cimd3`` row. The row on D comes with the rebuilt cell.
+     - The ``cimd3`` row and ``cell.d_err_ps`` (row ``cell_d``), open at 54.7 ps at typical.
    * - R23
      - A pulse baseband clock made each data change late by up to one time step.
      - Biases the data phase and image
@@ -229,8 +230,8 @@ that reading.
        8 ps early.
      - Blocks C-IMD3 at slow
      - One toggling branch in every data state.
-     - The ``cimd3`` row. The merged-centre row and a planted two-branch head come with
-       the rebuilt cell (both were tried at commit 907b9a8).
+     - The ``cimd3`` and ``cell_merged_centre`` rows. A planted two-branch head comes with
+       a cell that has heads (it was tried at commit 907b9a8).
    * - R27
      - A pre-driver at fan-out 3 loses 5 to 8 ps of single-pulse width at slow.
      - Blocks C-IMD3 and the width rows at slow
@@ -242,13 +243,14 @@ that reading.
        by 17 to 45 ps.
      - Blocks the delay-spread row
      - Gate-only padding gives the first stage one load in every cell.
-     - Not yet, as R20.
+     - As R20.
    * - R29
      - Singles 4 ps narrow with merged pulses 4 ps wide meet the width row but give C-IMD3
        of -32.4 dBc.
      - Rows pass while C-IMD3 fails
      - Rows on D (3 ps) and on the merged centre (1 ps).
-     - The ``cimd3`` row. The D and merged-centre rows come with the rebuilt cell.
+     - The ``cimd3`` row, ``cell_d`` and ``cell_merged_centre`` (open at 54.7 and 13.4 ps
+       at typical with the first cell).
    * - R30
      - The new cell brings the whole circuit to about 1,500 MOS, and CI to 67 to 93 minutes.
      - Threatens the CI time
@@ -258,7 +260,8 @@ that reading.
      - The a and b roles swap with the sign state, so an a/b skew makes C-IMD3.
      - Misplaces a term
      - C-IMD3 budget line, and widths taken per sign state.
-     - Not yet, as R21.
+     - As R21. The cell bench takes every width per sign state; the model that uses them
+       comes later.
    * - R32
      - At (62, 62) the top-plate slew kicks a held drain by 0.122 V through a 12 ps unit
        time constant.
@@ -278,8 +281,7 @@ that reading.
        benches.
      - Leaves device voltage ungated
      - Three device-voltage rows at every corner, each with a twin at typical and slow.
-     - The twin rows of the stress and quad benches in CI. The cell bench's pair comes with
-       the rebuilt cell.
+     - The twin rows of the stress, quad and cell benches in CI.
    * - R35
      - Only the whole ssb bench measured the data phase and sign lag.
      - Blocks the model's agreement

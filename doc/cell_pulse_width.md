@@ -8,22 +8,26 @@ The chain has five inverters at a taper of about 1.9, so every edge stays near 4
 
 ## Results at typical
 
-The cell testbench (`signoff sim signoff/txdac.toml cell --corner typ`) gives these widths:
+The cell bench drives the whole array from bench LO lines with the quad bench's edges at each corner (33.2 ps at typical), runs I alone, Q alone and both in all four sign states, opens each window two LO periods after the data reach the cells, and takes every pulse at the bottom plates from both edges. `signoff sim signoff/txdac.toml cell --corner typ --samples 0` (schematic) gives these widths in sign state 00, P side:
 
-| Cell | I pulse (ps) | Q pulse (ps) | Merged (ps) | LO edge to gate (ps) |
+| Cell | I pulse (ps) | Q pulse (ps) | Merged (ps) | LO edge to bottom plate, start (ps) |
 |---|---|---|---|---|
-| Weight 8 | 100.6 | 102.5 | 208.5 to 209.9 | 253 |
-| Weight 4 | 98.8 | 100.8 | 207.2 to 209.0 | 260 |
-| Weight 2 | 94.5 | 96.6 | 206.7 to 208.7 | 271 |
-| Weight 1 | 100.5 | 102.7 | 213.5 to 214.8 | 282 |
+| Weight 8 (X0) | 89.3 | 94.0 | 214.3 | 295 |
+| Weight 4 (X7) | 86.3 | 90.5 | 212.9 | 302 |
+| Weight 2 (X8) | 79.8 | 84.5 | 211.7 | 313 |
+| Weight 1 (X9) | 91.3 | 96.2 | 240.2 | 326 |
 
-The worst error in this run is 10.7 ps (pulse_err_ps), on the merged pulse of the weight-1 cell. The later CI run at commit 5480f75 read 11.2 ps. The weight-8 cells meet the limit for separate pulses and miss it by up to 5.8 ps for merged ones. Narrow pulses lose more width than merged ones, because the nodes do not fully settle between edges. The cell gates hold I against Q within 0.14 ps (iq_skew_ps).
+Single pulses come out 8 to 22 ps short and merged ones 10 to 36 ps long, so D reaches 54.7 ps and the width error 37.9 ps, on the weight-1 cell's merged pulse. The I and Q paths of one cell differ by up to 3.9 ps and the delay from the LO line to the bottom plate spreads by 57.7 ps over the ten cells. At fast the same bench gives a width error of 12.0 ps, D of 11.6 ps, a merged-centre offset of 0.86 ps, 1.23 ps between the I and Q paths and a spread of 24.9 ps. The rows pulse_width, cell_d, cell_merged_centre, cell_iq_skew and cell_delay_spread read these figures and stand open in `signoff/pending`.
+
+An earlier bench, with ideal 30 ps LO edges, sign state 00 only and the leading edges only, read a width error of 10.7 ps on the same cell (11.2 ps in the CI run at commit 5480f75), because it saw neither the quad bench's slower edges nor the widths at the trailing edges.
+
+Narrow pulses lose more width than merged ones, because the nodes do not fully settle between edges. The cell's own voltages are measured on the same bench (row device_vmax_cell). At typical the NAND3 stack nodes pass the rails, which gives a bound of 1.72 V for those gates, and the power inverters' PMOS see 1.36 V with their drains below vss, as on the stress bench (`doc/device_voltage.md`).
 
 Note that the testbench must not name a vector eq, ne, gt, lt, ge or le. The ngspice expression parser reads these as comparison operators, and an earlier version of the testbench silently left the Q pulse errors out of pulse_err_ps this way.
 
 ## Slow corner
 
-At the slow corner (ss, 1.08 V, 85 C) the separate 25% pulses die inside the driver chain, so the cell testbench finds no crossing at the power inverter inputs and the run fails with no figure. The pulse width row is unmet at slow.
+At the slow corner (ss, 1.08 V, 85 C) the separate 25% pulses die inside the driver chain, so the cell bench finds no pulse within the first single-pulse window and the run stops with exit 1 and no figure. A pulse found past a window's end belongs to the next data, and the bench stops there too. The pulse width row is unmet at slow.
 
 The cause is the speed of the process at that corner. A chain of equal inverters (fan-out 1) has a stage delay of 42 ps at slow against 27 ps at typical, and a 102 ps pulse with 30 ps edges loses 5 to 25 ps per stage at fan-out 1.3 and disappears after five or six stages. At typical and fast the same chains hold the width within 2 ps over ten stages. A cell needs a gain of about 28 from its unit NAND2 to the weight-8 power inverter, and no inverter chain that provides it kept a 25% pulse alive at slow in these attempts:
 

@@ -21,7 +21,7 @@ The same script also takes the locked corners (typ, slow, fast), which checks th
 
 ## Results
 
-These come from `make crossings CROSSING_BENCHES="phase quad"` on the schematic, at the commit that brought this note. The cell bench and the divider sweep were not run at the crossings yet. Every run completed. A figure in bold misses the limit that the locked corners hold it to.
+These come from `make crossings CROSSING_BENCHES="phase quad"` on the schematic, at the commit that brought the crossings target. Every run completed. A figure in bold misses the limit that the locked corners hold it to.
 
 | Figure | Limit | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|---|---|
@@ -42,3 +42,21 @@ The eight runs took 19 CPU minutes, about 1.3 for each phase run and about 3.5 f
 The data phase stays within its 25 ps at every crossing, but ff_hot_low and both passive crossings move it 11 to 15 ps, more than the locked corners do (-6.0 to 4.5 ps). The data_delay's poly resistor follows the resistor corner alone, so its share of the delay no longer tracks the transistors when the two are crossed.
 
 The LO duty error reaches 0.70 % at ss_cold, over the 0.5 % that the locked corners hold. It is 0.29 % at slow, so the duty of the lines depends on temperature at the slow process. The LO edge is 44.9 ps at ss_cold and 46.7 ps at ss_passives_bcs, in line with the 47.9 ps of the slow corner, which is already open (doc/lo_edges_slow.md). The device-voltage bound misses at every crossing, as at the locked corners (doc/device_voltage_quad.md). None of these is mended yet.
+
+## Cell bench and divider sweep
+
+The cell bench (all four sign states, both edges, LO edges picked from the supply as the bench does at the locked corners) and the divider sweep ran at the four crossings with `python3 benches/crossings.py --benches cell --corners CROSSING --out build/crossings_cell_CROSSING`, one process a crossing, and `python3 benches/crossings.py --benches divider` (schematic, first cell and first divider).
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|
+| Divider's highest input frequency, GHz | at least 4.9 | 6.0 | 8.0 | 6.25 | 8.0 |
+| Pulse width error, ps (cell) | at most 4 | **no pulse** | **run stopped** | **no pulse** | **10.4** |
+| D, ps (cell) | at most 3 | | | | **14.9** |
+| Merged-pulse centre, ps (cell) | at most 1 | | | | **2.98** |
+| I against Q path, ps (cell) | at most 0.3 | | | | **1.13** |
+| Delay spread over the ten cells, ps (cell) | at most 10 | | | | **22.2** |
+| Array device voltage, V (cell, a bound for the logic MOS) | at most 1.32 | | | | **1.85** |
+
+At ss_cold and ss_passives_bcs the single 25 % pulses die in the drivers of the weight-8 cell X0 and the bench stops at its first single-pulse window, as it does at the slow corner. At ff_hot_low (fast MOS at 1.08 V and 85 C) every single pulse passes, but the weight-1 cell's merged pulse on its N side in sign state 00 does not end within its segment, so the bench stops there. At ff_passives_wcs the cell bench runs through and misses the same rows as at the locked corners. The divider divides well above the 4.9 GHz clock at every crossing.
+
+The cell's failures at the crossings follow from its pulse chain (`doc/cell_pulse_width.md`, `doc/cell_local_pulses.md`) and are listed in `signoff/pending` under crossing_cell_ss and crossing_cell_ff_hot_low. The earlier cell bench, with one sign state and the leading edges only, gave a width error of 23.7 ps at ff_hot_low and 5.7 ps at ff_passives_wcs, and no pulse at the two ss crossings.
