@@ -41,43 +41,13 @@ Rload rf 0 50
 * Break the start-up symmetry
 .ic v(xcore.xdiv.mp)=0.3
 
+* Every clock-core net, saved for the device voltage
+.include quad_core_saves.spice
+
 .control
 set num_threads=1
 save v(vdd) v(xarr.ip_end) v(xarr.qp_end) v(xarr.in_end) v(xarr.qn_end) v(xcore.lo0) v(xcore.lo180) vdd_core#branch
 
-* Save every net of the clock core for the device-voltage bound
-* These lists name each net of divider, phase_selector and lo_buffer, and must follow their netlists.
-set divider_nets = ( ckp ckn mp mn mpu mpd mnu mnd sp sn spu spd snu snd lo0_a lo0_b lo90_a lo90_b lo180_a lo180_b lo270_a lo270_b )
-set core_nets = ( lo0 lo90 lo180 lo270 ip_sel qp_sel in_sel qn_sel )
-set port_nets = ( vdd_core clk_p clk_n sign_i sign_q ip qp in qn )
-foreach net $divider_nets
-  save v(xcore.xdiv.$net)
-end
-foreach net $core_nets
-  save v(xcore.$net)
-end
-foreach net $port_nets
-  save v($net)
-end
-foreach net sign_i_n sign_q_n
-  save v(xcore.xsel.$net)
-end
-foreach k 1 2 3 4
-  save v(xcore.xsel.c$k) v(xcore.xsel.c{$k}_n) v(xcore.xsel.c{$k}_m)
-end
-foreach line ip qp in qn
-  foreach k 1 2 3 4
-    save v(xcore.xsel.{$line}_y$k) v(xcore.xsel.{$line}_y{$k}_m)
-  end
-  foreach stack 0 1 2 3
-    foreach k 1 2 3
-      save v(xcore.xsel.{$line}_s{$stack}{$k})
-    end
-  end
-  foreach k 1 2 3
-    save v(xcore.xbuf.{$line}_$k)
-  end
-end
 tran 1p 12n 0 5p
 echo quad: transient done
 
@@ -96,54 +66,6 @@ let div_start_ns = div_start * 1e9
 echo div_start_ns = $&div_start_ns
 if div_start_ns > 3
   echo quad: divider started later than 3 ns
-  quit 1
-end
-
-* Device voltage of the clock core, a conservative bound
-* Every clock-core device has its terminals on these nets and the rails, so the largest minus the
-* smallest voltage over all of them at each instant bounds every terminal pair of every device.
-let core_high = v(vdd_core)
-let core_low = 0 * v(vdd_core)
-foreach net $port_nets
-  let net_voltage = v($net)
-  let core_high = (core_high + net_voltage + abs(core_high - net_voltage)) / 2
-  let core_low = (core_low + net_voltage - abs(core_low - net_voltage)) / 2
-end
-foreach net $core_nets
-  let net_voltage = v(xcore.$net)
-  let core_high = (core_high + net_voltage + abs(core_high - net_voltage)) / 2
-  let core_low = (core_low + net_voltage - abs(core_low - net_voltage)) / 2
-end
-foreach net $divider_nets
-  let net_voltage = v(xcore.xdiv.$net)
-  let core_high = (core_high + net_voltage + abs(core_high - net_voltage)) / 2
-  let core_low = (core_low + net_voltage - abs(core_low - net_voltage)) / 2
-end
-foreach net sign_i_n sign_q_n c1 c1_n c1_m c2 c2_n c2_m c3 c3_n c3_m c4 c4_n c4_m
-  let net_voltage = v(xcore.xsel.$net)
-  let core_high = (core_high + net_voltage + abs(core_high - net_voltage)) / 2
-  let core_low = (core_low + net_voltage - abs(core_low - net_voltage)) / 2
-end
-let core_nets_seen = 9 + 8 + 22 + 14
-foreach line ip qp in qn
-  foreach net y1 y1_m y2 y2_m y3 y3_m y4 y4_m s01 s02 s03 s11 s12 s13 s21 s22 s23 s31 s32 s33
-    let net_voltage = v(xcore.xsel.{$line}_$net)
-    let core_high = (core_high + net_voltage + abs(core_high - net_voltage)) / 2
-    let core_low = (core_low + net_voltage - abs(core_low - net_voltage)) / 2
-    let core_nets_seen = core_nets_seen + 1
-  end
-  foreach k 1 2 3
-    let net_voltage = v(xcore.xbuf.{$line}_$k)
-    let core_high = (core_high + net_voltage + abs(core_high - net_voltage)) / 2
-    let core_low = (core_low + net_voltage - abs(core_low - net_voltage)) / 2
-    let core_nets_seen = core_nets_seen + 1
-  end
-end
-let vmax_core_v = vecmax(core_high - core_low)
-echo quad: device-voltage bound over $&core_nets_seen nets
-echo vmax_core_v = $&vmax_core_v
-if vmax_core_v < 0.5 * vsup
-  echo quad: device-voltage bound below half the supply, nets missing
   quit 1
 end
 
@@ -255,4 +177,8 @@ echo duty_err_pct = $&duty_err_pct
 echo iq_duty_diff_pct = $&iq_duty_diff_pct
 echo edge_ps = $&edge_ps
 .endc
+
+* Largest voltage across the terminal pairs of every clock-core MOS, over the whole run
+* The control block of this file runs after the one above.
+.include quad_core_pairs.spice
 .end
