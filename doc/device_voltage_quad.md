@@ -2,7 +2,11 @@
 
 ## Measurement
 
-The quad bench prints vmax_core_v, a conservative bound on the largest voltage across any terminal pair of any clock-core device. At each time point it takes the highest and the lowest voltage over all 145 nets of the divider, phase selector and LO buffers, their ports and both rails, and the figure is the largest difference over the whole run, the supply ramp included. Every device of the core has its terminals on these nets, so no device can see more. The bound is pessimistic where the highest and the lowest net belong to different devices.
+The quad bench prints vmax_core_v, the largest voltage across any terminal pair of any clock-core MOS over the whole run, the supply ramp included. benches/core_devices.py reads spice/clock_core.spice and its three blocks and lists every MOS with the four bench nets that it connects to. It writes two files that the bench includes. benches/quad_core_saves.spice saves each of those nets, and benches/quad_core_pairs.spice takes the six terminal pairs of every device, prints the worst device and pair, one figure per block (vmax_xdiv_v, vmax_xsel_v, vmax_xbuf_v) and the figure itself. A pair whose voltages can't be read stops the deck with exit status 1.
+
+You must run `python3 benches/core_devices.py` after every change to a clock-core netlist. tests/test_core_devices.py fails when the committed files differ from what the script writes, or when the script misses a MOS line of the three blocks.
+
+Earlier versions of the bench printed a bound, the spread of all core nets at each instant, which pairs nets of different devices. For the first clock core it read 1.744 V at typical in the CI job at commit 06f94ad, where the per-device figure of the same netlists is 1.510 V.
 
 | Row | Limit | Corners |
 |---|---|---|
@@ -13,32 +17,59 @@ At the fast corner the rail itself is 1.32 V, so any overshoot of a switching no
 
 ## Results
 
-| Figure (quad bench, schematic) | typ | slow | fast |
-|---|---|---|---|
-| vmax_core_v, V | 1.740 | 1.581 | 1.876 |
+Every figure below comes from `signoff sim signoff/txdac.toml quad --corner CORNER --samples 0` on the schematic, one corner a run.
 
-These come from `signoff sim signoff/txdac.toml quad --corner typ,slow,fast -j 2 --samples 0`. Both rows fail at every corner they cover and stand in signoff/pending.
+| Figure (quad bench, schematic) | typ | slow | fast | Row |
+|---|---|---|---|---|
+| vmax_core_v, V | 1.307 | 1.201 | 1.420 | 1.32 |
+| worst device | divider phase aligner (ckn against ckp) | divider phase aligner | NAND4 stack device (in_sel against in_s21) | |
+| vmax_xdiv_v / vmax_xsel_v / vmax_xbuf_v, V | 1.307 / 1.297 / 1.298 | 1.201 / 1.172 / 1.182 | 1.408 / 1.420 / 1.419 | |
+| quad_err_ps | 0.287 | 0.188 | 0.211 | 0.8 |
+| duty_err_pct | 0.153 | 0.125 | 0.184 | 0.5 |
+| iq_duty_diff_pct | 0.129 | 0.060 | 0.043 | 0.2 |
+| edge_ps | 32.6 | 47.5 | 23.7 | 35 |
+| core_supply_mw | 12.81 | | | |
+
+Typical and slow meet the 1.32 V limit, so device_vmax_quad_typ_slow is met. device_vmax_quad stays pending at fast at 1.420 V against the aim of 1.40 V. At fast the worst devices of all three blocks lie within 12 mV of each other, and every one is a switching node about 0.1 V past a 1.32 V rail, so no single block sets the figure. The edge at slow stays pending as before (`doc/lo_edges_slow.md`).
+
+## Design
+
+Three changes against the first clock core keep the devices within the limit.
+
+While both devices of a divider latch stack are off, the node between them floats, and the large clock device (12 um PMOS, 6 um NMOS) puts its channel and overlap charge onto it as it turns off. In the first divider this pushed the stack nodes to 1.456 V and -0.222 V at typical. Each stack node now has a dummy device of half the clock device's width, with drain and source on the node, clocked in antiphase, which takes up that charge. The last stage of each output buffer is P/N 14.9/6.1 um, because the dummies move the latch edges and the duty with them.
+
+The first inverter of each output buffer is 0.924/1.776 um, 1.5 times the first divider's 0.616/1.184 um. The narrower inverter did not settle within a half period at slow, so each LO edge depended on the one before, and the duty error left by the start-up fell only by a factor of about 4.5 per LO period (see Failure).
+
+The phase selector ties the stack node of every deselected NAND2 and of the decode gates to about vdd - Vt, so a sign change can't leave them floating at 0 V where the next phase edge kicked them to -0.27 V. The select PMOS of the NAND2 gates now run from four inverters of their own (c1_p to c4_p), with a weak pull-up. c1 to c4 then drive only the select NMOS, so a newly selected NAND2 pulls down sooner, and its PMOS lets go later. With the PMOS on c, a phase edge arriving while c was halfway up kicked the newly selected output to 1.326 V, and the NAND4 stack node below the previous selection to -0.142 V, at typical. With the separate inverters the worst NAND2 output reads 1.296 V and the worst NAND4 stack node -0.121 V.
 
 ## Failure
 
-A 4 ns copy of the quad bench at typical printed the extremes of every divider net after the first nanosecond. The stack nodes between the clock devices and the data devices of both latches leave the rails: mpu, mnu, spu and snu reach 1.456 V, and mpd, mnd, spd and snd reach -0.222 V, once per LO period in steady operation. Every other core net stays between -0.046 V and 1.27 V. Over the same copy the bound read 1.658 V after the first nanosecond.
+The tried fix at commit 86e9187 (dummies, retrimmed buffers and selector ties) read iq_duty_diff_pct 0.219 % at slow against 0.2 %, where the first divider read 0.076 %. Per-period duties of the four lines at the array ends, read from the slow run's waveforms, show the cause. The bench measures sign state 00 at 2.2 ns, which at slow is within the start-up transient of the duty. The I against Q difference of the tried fix read 3.47, 0.81 and 0.22 % in the three LO periods up to the window, and about 0.05 % in every later state. The first divider decayed at the same rate from a smaller start (1.88, 0.30, 0.08 %).
 
-The same copy also took all six terminal pairs of each of the 56 divider MOS. The largest is 1.473 V, between drain and source of the slave latch's data NMOS (sp against spd), so a real divider device exceeds 1.32 V at typical and the bound's verdict stands. The mechanism that pushes the stack nodes past the rails was not traced further.
+A deck of the divider and selector alone at slow reproduced the decay at the divider outputs, while the latch outputs repeated exactly from the first LO period. The memory sits in the first buffer inverter, whose output did not reach the rails within a half period, and the dummies slowed the latch output edge that drives it. A first inverter of 1.5 times the width settled the duty error by a factor of about 10 per period. Twice the width loaded the latch enough to settle more slowly than before. With the wider inverter the tried fix reads 0.058 % at slow with the bench unchanged.
 
-## Fix tried
+## Attempts
 
-A fix and a tighter figure were built and then left out of the tree; they stand in the history at commit 86e9187. That version computed vmax_core_v from each clock-core MOS's own terminal pairs, with the device list written from the netlists by a script, and read 1.47 V at typical for the slave latch's data NMOS before any change, so the bound's verdict held for a real device.
+Every figure in this table comes from the quad bench on the schematic, run as above.
 
-Plots of a 3 ns divider deck at typical showed the cause. While both devices of a latch stack are off, the node between them floats, and the large clock device (12 um PMOS, 6 um NMOS) puts its channel and overlap charge onto it as it turns off. The fix gave each stack node a dummy device of half the clock device's width, clocked in antiphase, which takes up that charge, and retrimmed the output buffers for the duty that the dummies moved. It also tied the stack nodes of deselected phase-selector NAND2 gates, which a sign change left floating and the next phase edge kicked to -0.27 V.
+| Version | vmax_core_v typ / slow / fast, V | quad_err_ps typ / slow | duty_err_pct typ / slow | iq_duty_diff_pct typ / slow | edge_ps slow | Kept |
+|---|---|---|---|---|---|---|
+| First clock core | 1.510 / 1.358 / 1.628 | 0.493 / 0.261 | 0.321 / 0.258 | 0.180 / 0.076 | 47.59 | no, typ and slow over 1.32 V |
+| Tried fix (86e9187) | 1.325 / 1.259 / 1.492 | 0.275 / 0.632 | 0.165 / 0.308 | 0.128 / 0.219 | 47.79 | no, iq at slow |
+| A: tried fix, select inverter PMOS 8 to 4 um, bench with a 4 ns first state | 1.319 / 1.250 / not run | 0.275 / 0.170 | 0.164 / 0.235 | 0.128 / 0.053 | 47.76 | no, see below |
+| B: tried fix, first buffer inverter 1.5 times wider | 1.327 / 1.252 / 1.459 | 0.286 / 0.186 | 0.156 / 0.126 | 0.129 / 0.058 | 47.54 | no, typ over 1.32 V |
+| C: B with select inverter PMOS 8 to 4 um | 1.365 / 1.246 / not run | 0.292 / 0.189 | 0.155 / 0.126 | 0.130 / 0.059 | 47.54 | no |
+| D: B with the NAND2 ties to vss (0.3/0.5 um) | 1.348 / not run | 0.432 / not run | 0.269 / not run | 0.125 / not run | not run | no |
+| E: D with select inverter PMOS 4 um, or 3 um | 1.326, 1.329 / not run | 0.441 / not run | 0.270 / not run | 0.127 / not run | not run | no |
+| F: B with select inverter NMOS 8 um, and PMOS 8 or 6 um | 1.349, 1.365 / not run | 0.288 / not run | 0.156 / not run | 0.128 / not run | not run | no |
+| G: B and D with the select inverter 8/16 um | 1.360 (B), 1.377 (D) / not run | 0.292 / not run | 0.157 / not run | 0.130 / not run | not run | no |
+| H: B with a 0.6/0.3 um MOS capacitor on each NAND4 stack node | 1.321 / not run | 0.708 | 0.497 | 0.234 | not run | no, iq at typ |
+| I: B with separate select PMOS inverters | 1.307 / 1.201 / 1.420 | 0.287 / 0.188 | 0.153 / 0.125 | 0.129 / 0.060 | 47.54 | yes |
 
-| Figure (quad bench, schematic, commit 86e9187) | typ | slow | fast | Row |
-|---|---|---|---|---|
-| vmax_core_v, V, each device's own pairs | 1.323 | 1.258 | 1.488 | 1.32 |
-| quad_err_ps | 0.281 | 0.633 | 0.191 | 0.8 |
-| duty_err_pct | 0.155 | 0.305 | 0.211 | 0.5 |
-| iq_duty_diff_pct | 0.132 | 0.221 | 0.041 | 0.2 |
-| edge_ps | 33.3 | 48.1 | 24.1 | 35 |
+Attempt A lengthened the first sign state, so the bench's windows opened after the start-up transient. Its typical figure changed with the bench timing, because the worst event, a NAND2 output kicked as it is selected, depends on where the sign change falls in the LO period. With the bench unchanged, the same slower select edge read 1.365 V (C). The bench was therefore left as it was. Attempts C to G varied the timing of the select lines and the NAND2 ties. A slower rising c kept the NAND4 stack nodes from being kicked below vss but left the newly selected NAND2 weakly pulled down for longer, a faster c did the opposite, and neither brought both below 1.32 V. Attempt H held the NAND4 stack nodes but loaded the NAND4 enough to break the I against Q duty. Attempt I separated the two roles of c.
 
-It met the device voltage at slow and missed typical by 3 mV (a selector NAND4 stack node against its output), but it broke the I against Q duty row at slow, which the first divider meets (0.074 %), moved the duty error at the crossed corner ss, 1.08 V, -20 C from 0.70 % to 1.37 %, and lowered the divider's highest input frequency at slow from 6.0 to 5.75 GHz. So the first divider stays. Three other latches were tried on the same deck: an inverter followed by a transmission gate held its nodes within the rails but divided only up to 4.0 GHz at slow, clock devices at the output divided wrongly or stopped at slow, and a small tie from the stack node to the output left typical at 1.31 to 1.35 V and moved the slow duty by 0.6 to 1 %.
+## What is left
 
-The next attempt should keep the dummies' principle, find why they slow the duty's settling after start-up at slow, and mend the selector's NAND4 stacks and the NAND2 output that overshoots to 1.41 V as it is selected.
+The bench changes the signs three times (00 to 10, 10 to 01, 01 to 11), each at one LO phase. The selector's worst events happen at sign changes and move with their phase, so these three don't bound every sign change in use. Sign changes of both bits at once, and the other LO phases, are measured by no bench yet, and signoff/pending holds that as an open item.
+
+At fast, divider, selector and buffers each read about 1.41 to 1.42 V, so a lower fast figure needs every switching node to overshoot its rail by less, not one fix in one block.
