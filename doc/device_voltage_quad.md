@@ -68,6 +68,21 @@ Every figure in this table comes from the quad bench on the schematic, run as ab
 
 Attempt A lengthened the first sign state, so the bench's windows opened after the start-up transient. Its typical figure changed with the bench timing, because the worst event, a NAND2 output kicked as it is selected, depends on where the sign change falls in the LO period. With the bench unchanged, the same slower select edge read 1.365 V (C). The bench was therefore left as it was. Attempts C to G varied the timing of the select lines and the NAND2 ties. A slower rising c kept the NAND4 stack nodes from being kicked below vss but left the newly selected NAND2 weakly pulled down for longer, a faster c did the opposite, and neither brought both below 1.32 V. Attempt H held the NAND4 stack nodes but loaded the NAND4 enough to break the I against Q duty. Attempt I separated the two roles of c.
 
+## Timing seen by the data path
+
+The changes move the LO edges and the select line that the data path is timed against. The phase bench, which measures data_phase_ps and sign_lag_ps as the ssb bench does, was run on the first clock core and on this one (`signoff sim signoff/txdac.toml phase --corner CORNER --samples 0`, schematic). The ssb bench, which the data_phase and sign_lag rows read, was not rerun.
+
+| Figure (phase bench, schematic) | typ | slow | fast | Row on ssb |
+|---|---|---|---|---|
+| data_phase_ps, first clock core | -5.69 | -3.80 | 4.71 | within 25 |
+| data_phase_ps, this clock core | 0.82 | -6.60 | 9.24 | within 25 |
+| sign_lag_ps, first clock core | 3.80 | 0.97 | 1.86 | within 100 |
+| sign_lag_ps, this clock core | 6.27 | 5.74 | 3.75 | within 100 |
+
+## Crossed corner
+
+`make crossings CROSSING_BENCHES=quad CROSSING_CORNERS=ss_cold` (ss, 1.08 V, -20 C, schematic) reads vmax_core_v 1.211 V, quad_err_ps 0.290, iq_duty_diff_pct 0.100, edge_ps 45.0 and duty_err_pct 1.02 %, against 0.70 % for the first clock core and 1.37 % for the tried fix. Every line is 0.77 to 1.02 % long in every sign state there, while at typ, slow and fast the sixteen line duties average -0.04, -0.01 and +0.11 %. The error is a common offset that moves with temperature, so a trim of the buffers that removes it at ss_cold would move the three locked corners by as much. It stays open in signoff/pending.
+
 ## What is left
 
 The bench changes the signs three times (00 to 10, 10 to 01, 01 to 11), each at one LO phase. The selector's worst events happen at sign changes and move with their phase, so these three don't bound every sign change in use. Sign changes of both bits at once, and the other LO phases, are measured by no bench yet, and signoff/pending holds that as an open item.
