@@ -44,7 +44,7 @@ XMPDC4 c4 c4_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36
 * PMOS lets go later. With the PMOS on c, a phase edge arriving while c was halfway up kicked the
 * output 0.13 V above vdd at typical.
 XMNDP1 c1_p c1_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ falls with c, so a deselected output goes high at once
-XMPDP1 c1_p c1_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak, so c1_p rises well after c1
+XMPDP1 c1_p c1_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ weak, so c1_p rises after c1
 XMNDP2 c2_p c2_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XMPDP2 c2_p c2_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMNDP3 c3_p c3_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
