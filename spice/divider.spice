@@ -53,7 +53,7 @@ XMPKSN sn sp vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.2
 
 * output buffers
 * Three stages invert, so each buffer takes the opposite latch output.
-XMN1LO0 lo0_a mn vss vss sg13_lv_nmos w=0.924u l=0.13u ng=1 as=0.3142p ad=0.3142p ps=2.528u pd=2.528u $ P/N trimmed for 50% duty against the latch's slow rising output. Wide enough that at slow the duty error left by start-up dies within three LO periods, and narrower than a width that slows the latch
+XMN1LO0 lo0_a mn vss vss sg13_lv_nmos w=0.924u l=0.13u ng=1 as=0.3142p ad=0.3142p ps=2.528u pd=2.528u $ P/N trimmed for 50% duty against the latch's slow rising output. Wide enough that at slow the duty error left by start-up dies within three LO periods. Twice the width loads the latch and settles more slowly
 XMP1LO0 lo0_a mn vdd vdd sg13_lv_pmos w=1.776u l=0.13u ng=1 as=0.6038p ad=0.6038p ps=4.232u pd=4.232u
 XMN2LO0 lo0_b lo0_a vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ taper of three
 XMP2LO0 lo0_b lo0_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
