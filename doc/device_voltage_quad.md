@@ -1,5 +1,15 @@
 # Device voltage in the clock core
 
+## Design
+
+Three changes against the first clock core keep its devices within 1.32 V at typical and slow.
+
+While both devices of a divider latch stack are off, the node between them floats, and the large clock device (12 um PMOS, 6 um NMOS) puts its channel and overlap charge onto it as it turns off. In the first divider this pushed the stack nodes to 1.456 V and -0.222 V at typical. Each stack node now has a dummy device of half the clock device's width, with drain and source on the node, clocked in antiphase, which takes up that charge. The last stage of each output buffer is P/N 14.9/6.1 um, because the dummies move the latch edges and the duty with them.
+
+The first inverter of each output buffer is 0.924/1.776 um, 1.5 times the first divider's 0.616/1.184 um. The narrower inverter did not settle within a half period at slow, so each LO edge depended on the one before, and the duty error left by the start-up fell only by a factor of about 4.5 per LO period (see Failure).
+
+The phase selector ties the stack node of every deselected NAND2 and of the decode gates to about vdd - Vt, so a sign change can't leave them floating at 0 V where the next phase edge kicked them to -0.27 V. The select PMOS of the NAND2 gates now run from four inverters of their own (c1_p to c4_p), with a weak pull-up. c1 to c4 then drive only the select NMOS, so a newly selected NAND2 pulls down sooner, and its PMOS lets go later. With the PMOS on c, a phase edge arriving while c was halfway up kicked the newly selected output to 1.326 V, and the NAND4 stack node below the previous selection to -0.142 V, at typical. With the separate inverters the worst NAND2 output reads 1.296 V and the worst NAND4 stack node -0.121 V.
+
 ## Measurement
 
 The quad bench prints vmax_core_v, the largest voltage across any terminal pair of any clock-core MOS over the whole run, the supply ramp included. benches/core_devices.py reads spice/clock_core.spice and its three blocks and lists every MOS with the four bench nets that it connects to. It writes two files that the bench includes. benches/quad_core_saves.spice saves each of those nets, and benches/quad_core_pairs.spice takes the six terminal pairs of every device, prints the worst device and pair, one figure per block (vmax_xdiv_v, vmax_xsel_v, vmax_xbuf_v) and the figure itself. A pair whose voltages can't be read stops the deck with exit status 1.
@@ -32,19 +42,9 @@ Every figure below comes from `signoff sim signoff/txdac.toml quad --corner CORN
 
 Typical and slow meet the 1.32 V limit, so device_vmax_quad_typ_slow is met. device_vmax_quad stays pending at fast at 1.420 V against the aim of 1.40 V. At fast the worst devices of all three blocks lie within 12 mV of each other, and every one is a switching node about 0.1 V past a 1.32 V rail, so no single block sets the figure. The edge at slow stays pending as before (`doc/lo_edges_slow.md`).
 
-## Design
-
-Three changes against the first clock core keep the devices within the limit.
-
-While both devices of a divider latch stack are off, the node between them floats, and the large clock device (12 um PMOS, 6 um NMOS) puts its channel and overlap charge onto it as it turns off. In the first divider this pushed the stack nodes to 1.456 V and -0.222 V at typical. Each stack node now has a dummy device of half the clock device's width, with drain and source on the node, clocked in antiphase, which takes up that charge. The last stage of each output buffer is P/N 14.9/6.1 um, because the dummies move the latch edges and the duty with them.
-
-The first inverter of each output buffer is 0.924/1.776 um, 1.5 times the first divider's 0.616/1.184 um. The narrower inverter did not settle within a half period at slow, so each LO edge depended on the one before, and the duty error left by the start-up fell only by a factor of about 4.5 per LO period (see Failure).
-
-The phase selector ties the stack node of every deselected NAND2 and of the decode gates to about vdd - Vt, so a sign change can't leave them floating at 0 V where the next phase edge kicked them to -0.27 V. The select PMOS of the NAND2 gates now run from four inverters of their own (c1_p to c4_p), with a weak pull-up. c1 to c4 then drive only the select NMOS, so a newly selected NAND2 pulls down sooner, and its PMOS lets go later. With the PMOS on c, a phase edge arriving while c was halfway up kicked the newly selected output to 1.326 V, and the NAND4 stack node below the previous selection to -0.142 V, at typical. With the separate inverters the worst NAND2 output reads 1.296 V and the worst NAND4 stack node -0.121 V.
-
 ## Failure
 
-The tried fix at commit 86e9187 (dummies, retrimmed buffers and selector ties) read iq_duty_diff_pct 0.219 % at slow against 0.2 %, where the first divider read 0.076 %. Per-period duties of the four lines at the array ends, read from the slow run's waveforms, show the cause. The bench measures sign state 00 at 2.2 ns, which at slow is within the start-up transient of the duty. The I against Q difference of the tried fix read 3.47, 0.81 and 0.22 % in the three LO periods up to the window, and about 0.05 % in every later state. The first divider decayed at the same rate from a smaller start (1.88, 0.30, 0.08 %).
+The tried fix at commit 86e9187 (dummies, retrimmed buffers and selector ties) read iq_duty_diff_pct 0.219 % at slow against 0.2 %, where the first divider read 0.076 %. Per-period duties of the four lines at the array ends, read from the slow run's waveforms, show the cause. The bench measures sign state 00 at 2.2 ns, which at slow is within the start-up transient of the duty. The I against Q difference of the tried fix read 3.47, 0.81 and 0.22 % in the three LO periods that end with the bench's window, and about 0.05 % in every later state. The first divider decayed at the same rate from a smaller start (1.88, 0.30, 0.08 %).
 
 A deck of the divider and selector alone at slow reproduced the decay at the divider outputs, while the latch outputs repeated exactly from the first LO period. The memory sits in the first buffer inverter, whose output did not reach the rails within a half period, and the dummies slowed the latch output edge that drives it. A first inverter of 1.5 times the width settled the duty error by a factor of about 10 per period. Twice the width loaded the latch enough to settle more slowly than before. With the wider inverter the tried fix reads 0.058 % at slow with the bench unchanged.
 
