@@ -38,7 +38,8 @@ Every figure below comes from `signoff sim signoff/txdac.toml quad --corner CORN
 | duty_err_pct | 0.153 | 0.125 | 0.184 | 0.5 |
 | iq_duty_diff_pct | 0.129 | 0.060 | 0.043 | 0.2 |
 | edge_ps | 32.6 | 47.5 | 23.7 | 35 |
-| core_supply_mw | 12.81 | | | |
+| div_start_ns | 0.181 | 0.263 | 0.141 | 3 |
+| core_supply_mw | 12.81 | 9.67 | 16.30 | |
 
 Typical and slow meet the 1.32 V limit, so device_vmax_quad_typ_slow is met. device_vmax_quad stays pending at fast at 1.420 V against the aim of 1.40 V. At fast the worst devices of all three blocks lie within 12 mV of each other, and every one is a switching node about 0.1 V past a 1.32 V rail, so no single block sets the figure. The edge at slow stays pending as before (`doc/lo_edges_slow.md`).
 
