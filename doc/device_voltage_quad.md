@@ -41,7 +41,7 @@ Every figure below comes from `signoff sim signoff/txdac.toml quad --corner CORN
 | div_start_ns | 0.181 | 0.263 | 0.141 | 3 |
 | core_supply_mw | 12.81 | 9.67 | 16.30 | |
 
-Typical and slow meet the 1.32 V limit, so device_vmax_quad_typ_slow is met. device_vmax_quad stays pending at fast at 1.420 V against the aim of 1.40 V. At fast the worst devices of all three blocks lie within 12 mV of each other, and every one is a switching node about 0.1 V past a 1.32 V rail, so no single block sets the figure. The edge at slow stays pending as before (`doc/lo_edges_slow.md`).
+Typical and slow meet the 1.32 V limit, so device_vmax_quad_typ_slow is met. device_vmax_quad stays pending at fast at 1.420 V against the aim of 1.40 V. At fast the worst devices of all three blocks lie within 12 mV of each other, and every one is a switching node about 0.1 V past a 1.32 V rail, so no single block sets the figure. The edge at slow stays pending as before (see LO edges and buffer power).
 
 ## Failure
 
