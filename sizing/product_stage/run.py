@@ -26,7 +26,7 @@ WINDOWS = {"I": (1.6e-9, 3.7e-9), "Q": (4.9e-9, 7.0e-9), "both": (8.1e-9, 10.2e-
 TRACES = ["x8.bottom_p", "x8.bottom_n", "x1.bottom_p", "x1.bottom_n", "x8.gate_ap", "x8.gate_bp"]
 
 
-def deck(cell, corner, overrides):
+def deck(files, corner, overrides):
     """Weight-8 and weight-1 cells on one output pair, sign state 00, bench LO lines"""
     c = CORNERS[corner]
     edge = 30e-12
@@ -40,7 +40,7 @@ def deck(cell, corner, overrides):
         f".lib {MODELS}/cornerCAP.lib cap_{c['passive']}",
         f".lib {MODELS}/cornerRES.lib res_{c['passive']}",
         f".temp {c['temp']}",
-        f".include {cell}",
+        *[f".include {path}" for path in files],
         f".param vdd={c['vdd']} ramp={c['edge'] / 0.8} period={PERIOD} lo_start=0.3n",
         "Vdd vdd 0 {vdd}",
         "Vcm vcm 0 {0.45*vdd}",
@@ -102,28 +102,34 @@ def report(data, corner):
     print(f"supply of both cells, I alone: {-np.trapezoid(current, t[inside]) / (stop - start) * vdd * 1e3:.2f} mW")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cell", help="tried cell file")
-    parser.add_argument("corner", choices=CORNERS)
-    parser.add_argument("overrides", nargs="*", help="cell parameters as NAME=VALUE")
-    args = parser.parse_args()
-    overrides = dict(item.split("=", 1) for item in args.overrides)
-
-    # Write and run the deck
-    cell = Path(args.cell).resolve()
-    folder = ROOT / "build" / "product_stage" / f"{cell.stem}_{args.corner}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(deck(cell, args.corner, overrides))
+def simulate(folder, text):
+    """Run a deck in its folder beside the kit's .spiceinit and return its traces"""
+    (folder / "deck.spice").write_text(text)
     spiceinit = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
     (folder / ".spiceinit").write_text(spiceinit.read_text())
-    print(f"running {cell.name} at {args.corner} in {folder}", flush=True)
     result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (folder / "traces.txt").exists():
         sys.exit(f"ngspice failed, see {folder / 'ngspice.log'}")
-    report(np.loadtxt(folder / "traces.txt"), args.corner)
+    return np.loadtxt(folder / "traces.txt")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("files", nargs="+", help="cell files to include")
+    parser.add_argument("--corner", choices=CORNERS, required=True)
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="cell parameter")
+    args = parser.parse_args()
+    overrides = dict(item.split("=", 1) for item in args.set)
+
+    # Write and run the deck
+    files = [Path(name).resolve() for name in args.files]
+    folder = ROOT / "build" / "product_stage" / "_".join([path.stem for path in files] + [args.corner])
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"running {' '.join(args.files)} at {args.corner} in {folder}", flush=True)
+    traces = simulate(folder, deck(files, args.corner, overrides))
+    report(traces, args.corner)
 
 
 if __name__ == "__main__":

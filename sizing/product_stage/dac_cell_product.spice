@@ -1,4 +1,4 @@
-* Tried DAC cell, 25 % product in the power stage, six-stage chains
+* Tried DAC cell, 25 % product in the power stage
 
 * Inverter scaled by weight, one finger per weight unit
 .subckt cell_inv vdd vss a y wn=0.3u wp=0.7u fingers=1
@@ -34,17 +34,8 @@ XPB2 s2 b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.17u*wp*(1+1/fin
 XPA2 y a s2 vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.17u*wp*(1+1/fingers)} ad={0.17u*wp*(1+1/fingers)} ps={(wp+0.34u*fingers)*(1+1/fingers)} pd={(wp+0.34u*fingers)*(1+1/fingers)}
 .ends cell_nor2
 
-* Six inverters at a fan-out of about two
-.subckt cell_chain vdd vss in out weight=1 chain=1.5 rp=2.2
-X1 vdd vss in s1 cell_inv wn=0.3u wp={0.3u*rp}
-X2 vdd vss s1 s2 cell_inv wn=0.6u wp={0.6u*rp}
-XD vdd vss s2 cell_dummy units={9-chain}
-X3 vdd vss s2 s3 cell_inv wn={0.15u*chain} wp={0.15u*chain*rp} fingers={weight}
-X4 vdd vss s3 s4 cell_inv wn={0.3u*chain} wp={0.3u*chain*rp} fingers={weight}
-X5 vdd vss s4 s5 cell_inv wn={0.6u*chain} wp={0.6u*chain*rp} fingers={weight}
-X6 vdd vss s5 out cell_inv wn={1.2u*chain} wp={1.2u*chain*rp} fingers={weight}
-.ends cell_chain
 
+* The chain, cell_chain, comes from chain_four.spice or chain_six.spice
 .subckt dac_cell vdd vss d_i d_q ip qp in qn outp outn weight=1 pn=1.8u pp=4.8u rp=2.2 hn=0.6u hp=1.2u
 .param chain={max(weight,1.5)}
 

@@ -33,7 +33,7 @@ Not found in this round. The 25 % pulse needs edges near 25 ps at the pre-driver
 
 ## Failure
 
-Two more cells were tried on a short deck, with the product moved one step further, into the power stage itself. Each side has a carrier head and a select head (AOI22 gates of one size), two identical inverter chains that carry 50 % signals only, and a NOR2 power stage (series PMOS in both stack orders, parallel NMOS) that drives the coupling capacitor high only while both chain outputs are low. No node before the bottom plate carries a 25 % pulse. The cells and the deck are kept as a sizing study in `sizing/product_stage/`, and the figures below come from `python3 sizing/product_stage/run.py sizing/product_stage/cell_four.spice CORNER rp=2.6 hn=1u hp=2.4u` and the same with `cell_six.spice` (schematic, weight-8 and weight-1 cells on a lumped load, sign state 00, bench LO lines with the quad bench's edges).
+Two more cells were tried on a short deck, with the product moved one step further, into the power stage itself. Each side has a carrier head and a select head (AOI22 gates of one size), two identical inverter chains that carry 50 % signals only, and a NOR2 power stage (series PMOS in both stack orders, parallel NMOS) that drives the coupling capacitor high only while both chain outputs are low. No node before the bottom plate carries a 25 % pulse. The cell and the deck are kept as a sizing study in `sizing/product_stage/`, and the figures below come from `python3 sizing/product_stage/run.py sizing/product_stage/dac_cell_product.spice sizing/product_stage/chain_four.spice --corner CORNER --set rp=2.6 --set hn=1u --set hp=2.4u` and the same with `chain_six.spice` (schematic, weight-8 and weight-1 cells on a lumped load, sign state 00, bench LO lines with the quad bench's edges).
 
 | Figure, weight-8 P side | four stages typ | slow | fast | six stages typ | slow | fast |
 |---|---|---|---|---|---|---|
