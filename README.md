@@ -18,7 +18,7 @@ The clock core (divider, phase selector and LO buffers) makes four 50% LO phases
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit 06f94ad) on the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
+Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. The whole-circuit, quad-duty and load figures come from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit 06f94ad), whose netlists the tree still carries. The cell bench, the phase bench and the per-device voltage of the clock core were changed since, and their figures come from `signoff sim signoff/txdac.toml BENCH --corner typ,slow,fast --samples 0` on the present tree. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
 
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
@@ -34,22 +34,27 @@ Every figure below comes from one run of `signoff run signoff/txdac.toml` (the w
 | Top-plate bias ripple, mV (leak) | at most 50 | 18.2 | 0.2 | 22.6 |
 | Load phase at 2.45 GHz, degrees (load) | within 10 at typ | 0.0 | not run | not run |
 | Device voltage, power stage and array capacitors, V (stress) | at most 1.32 | **1.373** | 1.270 | **1.514** |
-| Device voltage, clock core, bound over all its nets, V (quad) | at most 1.32 | **1.744** | **1.584** | **1.884** |
+| Device voltage, clock core, each device's own terminal pairs, V (quad) | at most 1.32 | **1.510** | **1.358** | **1.628** |
+| Device voltage, array gates (a bound from each gate's nets), power inverters and capacitors, V (cell) | at most 1.32 | **1.725** | **no pulse** | **1.859** |
 | Sign lag at the cells, ps (ssb) | within 100 | 4.0 | 2.0 | 2.1 |
 | Data change against mid-pulse, ps (ssb) | within 25 | -6.8 | -5.3 | 4.1 |
+| Data change against mid-pulse, ps (phase) | within 25 | -5.7 | -3.8 | 4.7 |
 | Divider start, ns (ssb, fullcode, leak, stress) | at most 3 | 0.87 | 0.98 | 0.81 |
 | Quadrature error, ps (quad) | at most 0.8 | 0.49 | 0.26 | 0.22 |
 | LO duty error, % (quad) | at most 0.5 | 0.32 | 0.26 | 0.08 |
 | I against Q duty, % (quad) | at most 0.2 | 0.18 | 0.08 | 0.04 |
 | LO edge at the farthest cell, ps (quad) | at most 35 | 32.6 | **47.6** | 23.6 |
-| 25 % pulse width error, ps (cell) | at most 4 | **11.3** | **no pulse** | **5.7** |
-| Cell gates, I against Q, ps (cell) | at most 0.3 | 0.07 | **no pulse** | 0.08 |
+| 25 % and merged pulse width error, ps (cell) | at most 4 | **37.9** | **no pulse** | **12.0** |
+| D, merged width minus I and Q widths, ps (cell) | at most 3 | **54.7** | **no pulse** | **11.6** |
+| Merged-pulse centre against its I and Q pulses, ps (cell) | at most 1 | **13.4** | **no pulse** | 0.86 |
+| I against Q path, both edges, all sign states, ps (cell) | at most 0.3 | **3.9** | **no pulse** | **1.23** |
+| Delay spread over the ten cells, ps (cell) | at most 10 | **57.7** | **no pulse** | **24.9** |
 
-At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.5 mW) and say nothing about the bias. The cell bench stops there with no figure. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
+At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.5 mW) and say nothing about the bias. The cell bench stops there with no figure, at its first window without a pulse. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
-The spectrum above comes from the same run (ssb at typical, schematic). The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The C-IMD3 at typical, -29.2 dBc, misses its row since the balun was retuned (`doc/cimd3_typical.md`), and two of the tone's four sign changes leave a runt on one LO line (`doc/sign_change_glitch.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the single 25 % pulses die in every cell, which costs the tone and C-IMD3 there (`doc/slow_corner.md`). A cell that forms the pulse at its pre-driver was tried and did not meet its rows (`doc/cell_local_pulses.md`).
+The spectrum above comes from the same run (ssb at typical, schematic). The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The C-IMD3 at typical, -29.2 dBc, misses its row since the balun was retuned (`doc/cimd3_typical.md`), and two of the tone's four sign changes leave a runt on one LO line (`doc/sign_change_glitch.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the single 25 % pulses die in every cell, which costs the tone and C-IMD3 there (`doc/slow_corner.md`). A cell that forms the pulse at its pre-driver, and two that form it in the power stage itself, were tried and did not meet the rows (`doc/cell_local_pulses.md`). The cell bench drives the whole array with the quad bench's LO edges and takes every pulse at the bottom plates from both edges in all four sign states, so it reads the first cell's losses in full: single pulses 8 to 22 ps short and merged pulses 10 to 36 ps long at typical (`doc/cell_pulse_width.md`). A clock core that kept its devices within 1.32 V at typical and slow was taken back, because it moved one mismatch sample of the image to -27.9 dBc (`doc/device_voltage_quad.md`).
 
 ## Using it
 
@@ -66,6 +71,8 @@ Run the tests, as CI does. The script installs the packages it needs and then ru
 ```
 bash .ci/run
 ```
+
+The sign-off run also plants the fault in `tests/faults/` on a copy of the project (a data_delay line resistor drawn a tenth as long), and passes only if the phase bench's data_phase_short row then fails.
 
 `make divider` runs the divider sweep at the slow corner, `make crossings` runs the block benches at the crossed corners outside CI (`doc/crossed_corners.md`), and `make tables` remakes the sizing tables in `sizing/tables`.
 
@@ -92,7 +99,8 @@ Each ngspice run is one thread. The CPU minutes below were read from the process
 | leak | 126.1 ns, whole circuit | 23.1 | 21.4 | 27.6 |
 | stress | 75.5 ns, whole circuit | 14.2 | 13.4 | 16.6 |
 | quad | 12 ns, clock core with the array | 3.1 | 3.1 | 2.9 |
-| cell | 9.2 ns, array alone | 1.8 | 1.6, stopped with no pulse | 1.8 |
+| cell | 25.8 ns, array alone | 5.7 | 5.5, stopped with no pulse | 6.1 |
+| phase | 17 ns, clock core, one data_delay and the kit buffers | 1.1 | 1.3 | 1.5 |
 | load | AC, array at full code | under 0.3 | not run | not run |
 | ssb, 8 mismatch samples at typ | 72.3 ns each | 12.9 to 14.6 each | | |
 
@@ -106,7 +114,7 @@ The whole CI job ran 27 ngspice runs in 55.7 minutes of wall time and 329 CPU mi
 | benches/ | ngspice testbenches, the balun model, the logic front end and its code tables |
 | rtl/ | Sign-magnitude retiming and thermometer decode |
 | model/ | Spectrum measurement and plot |
-| sizing/ | ngspice sweeps and the tables they write |
+| sizing/ | ngspice sweeps and the tables they write, and a study of a cell with the 25 % product in its power stage |
 | signoff/ | Locked limits, configuration, open list |
-| tests/ | Tests of the project's own code |
+| tests/ | Tests of the project's own code, and the planted faults |
 | doc/ | Design review table, failure notes, plots |

@@ -39,12 +39,11 @@ The eight runs took 19 CPU minutes, about 1.3 for each phase run and about 3.5 f
 
 ## Findings
 
-The quad figures in the table above come from the first clock core, and its device-voltage bound over all core nets. The clock core now has stack-node dummies in the divider and a per-device voltage figure (`doc/device_voltage_quad.md`). It was rerun at ss_cold alone (`make crossings CROSSING_BENCHES=quad CROSSING_CORNERS=ss_cold`, schematic), which gave a duty error of 1.02 %, a device voltage of 1.211 V, a quadrature error of 0.290 ps, an I against Q duty of 0.100 % and an edge of 45.0 ps. Every line runs 0.77 to 1.02 % long there, while the locked corners average within 0.12 %. The other three crossings were not rerun with the new core.
-
+The quad figures in the table above come from the first clock core, the one in the tree, and from a device-voltage bound over all core nets that the quad bench no longer prints (its per-device figure is 1.510 V at typical). A clock core with stack-node dummies in the divider (commit fbfc76b, not in the tree, see Device voltage in the clock core) was run at ss_cold alone (`make crossings CROSSING_BENCHES=quad CROSSING_CORNERS=ss_cold`, schematic). It gave a duty error of 1.02 %, a per-device voltage of 1.211 V, a quadrature error of 0.290 ps, an I against Q duty of 0.100 % and an edge of 45.0 ps, with every line 0.77 to 1.02 % long.
 
 The data phase stays within its 25 ps at every crossing, but ff_hot_low and both passive crossings move it 11 to 15 ps, more than the locked corners do (-6.0 to 4.5 ps). The data_delay's poly resistor follows the resistor corner alone, so its share of the delay no longer tracks the transistors when the two are crossed.
 
-The LO duty error reached 0.70 % at ss_cold with the first clock core and 1.02 % with the present one, over the 0.5 % that the locked corners hold. It is 0.13 to 0.29 % at slow, so the duty of the lines depends on temperature at the slow process. The LO edge is 44.9 ps at ss_cold and 46.7 ps at ss_passives_bcs, in line with the 47.9 ps of the slow corner, which is already open (doc/lo_edges_slow.md). The first core's device-voltage bound missed at every crossing, as at the locked corners. The present core's per-device figure reads 1.211 V at ss_cold (doc/device_voltage_quad.md). The duty and the edge are not mended.
+The LO duty error reaches 0.70 % at ss_cold with the first clock core (1.02 % with the tried one), over the 0.5 % that the locked corners hold. It is 0.26 % at slow, so the duty of the lines depends on temperature at the slow process. The LO edge is 44.9 ps at ss_cold and 46.7 ps at ss_passives_bcs, in line with the 47.9 ps of the slow corner, which is already open (doc/lo_edges_slow.md). The first core's device-voltage bound missed at every crossing, as its per-device figure does at the locked corners (doc/device_voltage_quad.md). None of these is mended.
 
 ## Cell bench and divider sweep
 

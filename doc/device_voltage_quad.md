@@ -2,13 +2,11 @@
 
 ## Design
 
-Three changes against the first clock core keep its devices within 1.32 V at typical and slow.
+The clock core in the tree is the first one, and its devices exceed 1.32 V at every corner. While both devices of a divider latch stack are off, the node between them floats, and the large clock device (12 um PMOS, 6 um NMOS) puts its channel and overlap charge onto it as it turns off. This pushes the stack nodes to 1.456 V and -0.222 V at typical.
 
-While both devices of a divider latch stack are off, the node between them floats, and the large clock device (12 um PMOS, 6 um NMOS) puts its channel and overlap charge onto it as it turns off. In the first divider this pushed the stack nodes to 1.456 V and -0.222 V at typical. Each stack node now has a dummy device of half the clock device's width, with drain and source on the node, clocked in antiphase, which takes up that charge. The last stage of each output buffer is P/N 14.9/6.1 um, because the dummies move the latch edges and the duty with them.
+A fix that keeps every device within 1.32 V at typical and slow was built and then taken back (attempt I below, commit fbfc76b). Each stack node had a dummy device of half the clock device's width, clocked in antiphase, which takes up that charge, with the last buffer stages retrimmed for the duty (P/N 14.9/6.1 um) and a first buffer inverter of 0.924/1.776 um, 1.5 times the first divider's, which settles within a half period at slow. The phase selector tied the stack node of every deselected NAND2 and of the decode gates to about vdd - Vt, so a sign change can't leave them floating at 0 V where the next phase edge kicked them to -0.27 V, and its select PMOS ran from four inverters of their own (c1_p to c4_p), so c1 to c4 drive only the select NMOS.
 
-The first inverter of each output buffer is 0.924/1.776 um, 1.5 times the first divider's 0.616/1.184 um. The narrower inverter did not settle within a half period at slow, so each LO edge depended on the one before, and the duty error left by the start-up fell only by a factor of about 4.5 per LO period (see Failure).
-
-The phase selector ties the stack node of every deselected NAND2 and of the decode gates to about vdd - Vt, so a sign change can't leave them floating at 0 V where the next phase edge kicked them to -0.27 V. The select PMOS of the NAND2 gates now run from four inverters of their own (c1_p to c4_p), with a weak pull-up. c1 to c4 then drive only the select NMOS, so a newly selected NAND2 pulls down sooner, and its PMOS lets go later. With the PMOS on c, a phase edge arriving while c was halfway up kicked the newly selected output to 1.326 V, and the NAND4 stack node below the previous selection to -0.142 V, at typical. With the separate inverters the worst NAND2 output reads 1.296 V and the worst NAND4 stack node -0.121 V.
+In the CI job at commit 5f4c0ce, that clock core met every quad row and improved the image at every corner (ssb at typical, slow and fast: -55.5, -42.2 and -43.5 dBc, against -49.0, -38.0 and -41.9 with the first core), and C-IMD3 at typical read -30.4 dBc. But the eight mismatch samples of the ssb bench at typical read -39.7, -39.3, -36.3, -42.7, -27.9, -32.5, -45.6 and -32.5 dBc, so image_mismatch, which the first core meets at -30.04 dBc, failed by 2.1 dB on sample 5. The added devices draw mismatch of their own and change every sample, and the first core's margin of 0.04 dB was never enough to absorb that. The first core stays until the mismatch work gives the image margin.
 
 ## Measurement
 
@@ -27,21 +25,22 @@ At the fast corner the rail itself is 1.32 V, so any overshoot of a switching no
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/txdac.toml quad --corner CORNER --samples 0` on the schematic, one corner a run.
+Every figure below comes from `signoff sim signoff/txdac.toml quad --corner CORNER --samples 0` on the schematic.
 
 | Figure (quad bench, schematic) | typ | slow | fast | Row |
 |---|---|---|---|---|
-| vmax_core_v, V | 1.307 | 1.201 | 1.420 | 1.32 |
-| worst device | divider phase aligner (ckn against ckp) | divider phase aligner | NAND4 stack device (in_sel against in_s21) | |
-| vmax_xdiv_v / vmax_xsel_v / vmax_xbuf_v, V | 1.307 / 1.297 / 1.298 | 1.201 / 1.172 / 1.182 | 1.408 / 1.420 / 1.419 | |
-| quad_err_ps | 0.287 | 0.188 | 0.211 | 0.8 |
-| duty_err_pct | 0.153 | 0.125 | 0.184 | 0.5 |
-| iq_duty_diff_pct | 0.129 | 0.060 | 0.043 | 0.2 |
-| edge_ps | 32.6 | 47.5 | 23.7 | 35 |
-| div_start_ns | 0.181 | 0.263 | 0.141 | 3 |
-| core_supply_mw | 12.81 | 9.67 | 16.30 | |
+| vmax_core_v, V, first clock core (in the tree) | 1.510 | 1.358 | 1.628 | 1.32 |
+| vmax_core_v, V, attempt I (commit fbfc76b) | 1.307 | 1.201 | 1.420 | 1.32 |
+| worst device, attempt I | divider phase aligner (ckn against ckp) | divider phase aligner | NAND4 stack device (in_sel against in_s21) | |
+| vmax_xdiv_v / vmax_xsel_v / vmax_xbuf_v, V, attempt I | 1.307 / 1.297 / 1.298 | 1.201 / 1.172 / 1.182 | 1.408 / 1.420 / 1.419 | |
+| quad_err_ps, attempt I | 0.287 | 0.188 | 0.211 | 0.8 |
+| duty_err_pct, attempt I | 0.153 | 0.125 | 0.184 | 0.5 |
+| iq_duty_diff_pct, attempt I | 0.129 | 0.060 | 0.043 | 0.2 |
+| edge_ps, attempt I | 32.6 | 47.5 | 23.7 | 35 |
+| div_start_ns, attempt I | 0.181 | 0.263 | 0.141 | 3 |
+| core_supply_mw, attempt I | 12.81 | 9.67 | 16.30 | |
 
-Typical and slow meet the 1.32 V limit, so device_vmax_quad_typ_slow is met. device_vmax_quad stays pending at fast at 1.420 V against the aim of 1.40 V. At fast the worst devices of all three blocks lie within 12 mV of each other, and every one is a switching node about 0.1 V past a 1.32 V rail, so no single block sets the figure. The edge at slow stays pending as before (see LO edges and buffer power).
+With the first core both device-voltage rows stand open in signoff/pending. Attempt I met typical and slow, and read 1.420 V at fast against the aim of 1.40 V. At fast the worst devices of all three blocks lie within 12 mV of each other, and every one is a switching node about 0.1 V past a 1.32 V rail, so no single block sets the figure.
 
 ## Failure
 
@@ -65,27 +64,27 @@ Every figure in this table comes from the quad bench on the schematic, run as ab
 | F: B with select inverter NMOS 8 um, and PMOS 8 or 6 um | 1.349, 1.365 / not run | 0.288 / not run | 0.156 / not run | 0.128 / not run | not run | no |
 | G: B and D with the select inverter 8/16 um | 1.360 (B), 1.377 (D) / not run | 0.292 / not run | 0.157 / not run | 0.130 / not run | not run | no |
 | H: B with a 0.6/0.3 um MOS capacitor on each NAND4 stack node | 1.321 / not run | 0.708 | 0.497 | 0.234 | not run | no, iq at typ |
-| I: B with separate select PMOS inverters | 1.307 / 1.201 / 1.420 | 0.287 / 0.188 | 0.153 / 0.125 | 0.129 / 0.060 | 47.54 | yes |
+| I: B with separate select PMOS inverters | 1.307 / 1.201 / 1.420 | 0.287 / 0.188 | 0.153 / 0.125 | 0.129 / 0.060 | 47.54 | no, image_mismatch in CI |
 
 Attempt A lengthened the first sign state, so the bench's windows opened after the start-up transient. Its typical figure changed with the bench timing, because the worst event, a NAND2 output kicked as it is selected, depends on where the sign change falls in the LO period. With the bench unchanged, the same slower select edge read 1.365 V (C). The bench was therefore left as it was. Attempts C to G varied the timing of the select lines and the NAND2 ties. A slower rising c kept the NAND4 stack nodes from being kicked below vss but left the newly selected NAND2 weakly pulled down for longer, a faster c did the opposite, and neither brought both below 1.32 V. Attempt H held the NAND4 stack nodes but loaded the NAND4 enough to break the I against Q duty. Attempt I separated the two roles of c.
 
 ## Timing seen by the data path
 
-The changes move the LO edges and the select line that the data path is timed against. The phase bench, which measures data_phase_ps and sign_lag_ps as the ssb bench does, was run on the first clock core and on this one (`signoff sim signoff/txdac.toml phase --corner CORNER --samples 0`, schematic). The ssb bench, which the data_phase and sign_lag rows read, was not rerun.
+Attempt I moves the LO edges and the select line that the data path is timed against. The phase bench, which measures data_phase_ps and sign_lag_ps as the ssb bench does, was run on the first clock core and on attempt I (`signoff sim signoff/txdac.toml phase --corner CORNER --samples 0`, schematic). The ssb bench with attempt I ran in the CI job at commit 5f4c0ce.
 
 | Figure (phase bench, schematic) | typ | slow | fast | Row on ssb |
 |---|---|---|---|---|
 | data_phase_ps, first clock core | -5.69 | -3.80 | 4.71 | within 25 |
-| data_phase_ps, this clock core | 0.82 | -6.60 | 9.24 | within 25 |
+| data_phase_ps, attempt I | 0.82 | -6.60 | 9.24 | within 25 |
 | sign_lag_ps, first clock core | 3.80 | 0.97 | 1.86 | within 100 |
-| sign_lag_ps, this clock core | 6.27 | 5.74 | 3.75 | within 100 |
+| sign_lag_ps, attempt I | 6.27 | 5.74 | 3.75 | within 100 |
 
 ## Crossed corner
 
-`make crossings CROSSING_BENCHES=quad CROSSING_CORNERS=ss_cold` (ss, 1.08 V, -20 C, schematic) reads vmax_core_v 1.211 V, quad_err_ps 0.290, iq_duty_diff_pct 0.100, edge_ps 45.0 and duty_err_pct 1.02 %, against 0.70 % for the first clock core and 1.37 % for the tried fix. Every line is 0.77 to 1.02 % long in every sign state there, while at typ, slow and fast the sixteen line duties average -0.04, -0.01 and +0.11 %. The error is a common offset that moves with temperature, so a trim of the buffers that removes it at ss_cold would move the three locked corners by as much. It stays open in signoff/pending.
+`make crossings CROSSING_BENCHES=quad CROSSING_CORNERS=ss_cold` (ss, 1.08 V, -20 C, schematic) reads vmax_core_v 1.211 V, quad_err_ps 0.290, iq_duty_diff_pct 0.100, edge_ps 45.0 and duty_err_pct 1.02 %, against 0.70 % for the first clock core and 1.37 % for the fix at commit 86e9187. Every line is 0.77 to 1.02 % long in every sign state there, while at typ, slow and fast the sixteen line duties average -0.04, -0.01 and +0.11 %. The error is a common offset that moves with temperature, so a trim of the buffers that removes it at ss_cold would move the three locked corners by as much. It stays open in signoff/pending.
 
 ## What is left
 
 The bench changes the signs three times (00 to 10, 10 to 01, 01 to 11), each at one LO phase. The selector's worst events happen at sign changes and move with their phase, so these three don't bound every sign change in use. Sign changes of both bits at once, and the other LO phases, are measured by no bench yet, and signoff/pending holds that as an open item.
 
-At fast, divider, selector and buffers each read about 1.41 to 1.42 V, so a lower fast figure needs every switching node to overshoot its rail by less, not one fix in one block.
+With attempt I, divider, selector and buffers each read about 1.41 to 1.42 V at fast, so a lower fast figure needs every switching node to overshoot its rail by less, not one fix in one block.

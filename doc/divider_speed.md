@@ -2,7 +2,7 @@
 
 ## Design
 
-The divider is a static CMOS master-slave divide-by-2. Two input inverters turn clk_p and clk_n into the internal clocks ckn and ckp, and a weak back-to-back pair pulls the two into step. Each latch is a pair of clocked inverters with a weak cross-coupled keeper. The clock devices sit at the rails and are three times wider than the data devices, which sit at the output, so the next latch sees only the 2/4 um data gates. Each stack node between a clock device and a data device carries a dummy of half the clock device's width, clocked in antiphase (see Device voltage in the clock core). The master is transparent while clk_p is high and the slave while clk_n is high. Every latch output drives the next latch and one three-stage output buffer, so lo0 and lo180 come from the master through inverting buffers, and lo90 and lo270 from the slave.
+The divider is a static CMOS master-slave divide-by-2. Two input inverters turn clk_p and clk_n into the internal clocks ckn and ckp, and a weak back-to-back pair pulls the two into step. Each latch is a pair of clocked inverters with a weak cross-coupled keeper. The clock devices sit at the rails and are three times wider than the data devices, which sit at the output, so the next latch sees only the 2/4 um data gates. The master is transparent while clk_p is high and the slave while clk_n is high. Every latch output drives the next latch and one three-stage output buffer, so lo0 and lo180 come from the master through inverting buffers, and lo90 and lo270 from the slave.
 
 ## Toggle rate
 
@@ -18,6 +18,7 @@ ngspice -b benches/divider.spice
 |---|---|---|
 | slow (ss, 1.08 V, 85 C, res/cap wcs), schematic | divider_fmax_ghz = 6.0 (6.25 GHz fails) | 130 s |
 | same, after the selector's NAND2 PMOS grew from 4 to 5.75 um (`make divider`) | divider_fmax_ghz = 6.0 (6.25 GHz fails) | 147 s |
-| same, with the stack-node dummies, a first buffer inverter of 0.924/1.776 um and the selector's separate select PMOS inverters (`make divider`) | divider_fmax_ghz = 5.5 (5.75 GHz fails) | 127 s |
 
-The aim is 5.5 GHz or more at the slow corner, against the 4.9 GHz clock. The present divider meets it with no step to spare. The dummies alone (with the narrower first buffer inverter) divided up to 5.75 GHz, and the wider first inverter, which the LO duty needs at start-up, loads the latch outputs and costs one step. A first version reached only about 3 GHz (see Divider latch speed).
+A clock core with stack-node dummies, a first buffer inverter of 0.924/1.776 um and separate select PMOS inverters in the selector (commit fbfc76b, not in the tree, see Device voltage in the clock core) divided up to 5.5 GHz with `make divider` (5.75 GHz fails), in 127 s.
+
+The aim is 5.5 GHz or more at the slow corner, against the 4.9 GHz clock. A first version reached only about 3 GHz (see Divider latch speed).

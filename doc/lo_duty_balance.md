@@ -32,6 +32,6 @@ Run from the project root with `signoff sim signoff/txdac.toml quad --corner COR
 
 The slow column comes from 3 ns sign states. The typical and fast columns come from 1.6 ns states, which read the same as 3 ns states there because the lines settle within two LO periods (see LO edge drift after a sign change). Every row is met except the edge at slow (see LO edges and buffer power).
 
-## After the device-voltage change
+## Tried with the device-voltage change
 
-The divider now carries stack-node dummies, and its first buffer inverter is 0.924/1.776 um, 1.5 times the width of attempt 3, so that it settles within a half period at slow after start-up (`doc/device_voltage_quad.md`). With it the quad bench gives a duty error of 0.153, 0.125 and 0.184 % and an I against Q duty of 0.129, 0.060 and 0.043 % at typical, slow and fast (schematic, `signoff sim signoff/txdac.toml quad --corner CORNER --samples 0`). The table above is the clock core before that change.
+A divider with stack-node dummies and a first buffer inverter of 0.924/1.776 um, 1.5 times the width of attempt 3, so that it settles within a half period at slow after start-up, gave a duty error of 0.153, 0.125 and 0.184 % and an I against Q duty of 0.129, 0.060 and 0.043 % at typical, slow and fast (schematic, `signoff sim signoff/txdac.toml quad --corner CORNER --samples 0` at commit fbfc76b). It is not in the tree (see Device voltage in the clock core), so the table above holds.
