@@ -330,8 +330,16 @@ foreach state 0 1 2 3
         let lo_rise = -1
         let lo_fall = -1
         meas tran t_rise when v(xarr.x{$c}.bottom_{$side})=$&vh rise=1 from=$&open
+
+        * A live pulse starts within one period of the window's opening, so a later start belongs to
+        * another segment and this one had none
+        let latest = open + period
         if t_rise < 0
           echo "cell: no pulse in cell $c side $side state $state segment $k"
+          quit 1
+        end
+        if t_rise > latest
+          echo "cell: no pulse within its segment in cell $c side $side state $state segment $k"
           quit 1
         end
         meas tran t_fall when v(xarr.x{$c}.bottom_{$side})=$&vh fall=1 from=$&t_rise
@@ -340,12 +348,6 @@ foreach state 0 1 2 3
           quit 1
         end
 
-        * A pulse found past the segment's end belongs to the next data, so the segment had none
-        let close = open + 1.5 * period
-        if t_fall > close
-          echo "cell: no pulse within its segment in cell $c side $side state $state segment $k"
-          quit 1
-        end
         let search = t_rise - 100e-12 - period
         meas tran lo_rise when v($line_start)=$&vh rise=1 from=$&search
         let search = t_fall - 100e-12 - period

@@ -27,7 +27,7 @@ Note that the testbench must not name a vector eq, ne, gt, lt, ge or le. The ngs
 
 ## Slow corner
 
-At the slow corner (ss, 1.08 V, 85 C) the separate 25% pulses die inside the driver chain, so the cell bench finds no pulse within the first single-pulse window and the run stops with exit 1 and no figure. A pulse found past a window's end belongs to the next data, and the bench stops there too. The pulse width row is unmet at slow.
+At the slow corner (ss, 1.08 V, 85 C) the separate 25% pulses die inside the driver chain, so the cell bench finds no pulse within the first single-pulse window and the run stops with exit 1 and no figure. A pulse that starts more than one LO period after its window opens belongs to another segment, and the bench stops there too. A first version of that check held the pulse's end to 1.5 periods after the opening instead, which a merged pulse of 240 ps starting just under a period after the opening misses although it is live, so the CI job at commit 5f4c0ce stopped at typical and fast with no figure. The pulse width row is unmet at slow.
 
 The cause is the speed of the process at that corner. A chain of equal inverters (fan-out 1) has a stage delay of 42 ps at slow against 27 ps at typical, and a 102 ps pulse with 30 ps edges loses 5 to 25 ps per stage at fan-out 1.3 and disappears after five or six stages. At typical and fast the same chains hold the width within 2 ps over ten stages. A cell needs a gain of about 28 from its unit NAND2 to the weight-8 power inverter, and no inverter chain that provides it kept a 25% pulse alive at slow in these attempts:
 
