@@ -18,7 +18,7 @@ The clock core (divider, phase selector and LO buffers) makes four 50% LO phases
 
 ## Results
 
-Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. The whole-circuit, quad-duty and load figures come from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit 06f94ad), whose netlists the tree still carries. The cell bench, the phase bench and the per-device voltage of the clock core were changed since, and their figures come from `signoff sim signoff/txdac.toml BENCH --corner typ,slow,fast --samples 0` on the present tree. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
+Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit a0e7391). Its whole-circuit figures equal those of the CI job at commit 06f94ad, whose netlists the tree still carries. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
 
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ At typical and fast the zero-code carrier lies at the simulator's numerical floo
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
-The spectrum above comes from the same run (ssb at typical, schematic). The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The C-IMD3 at typical, -29.2 dBc, misses its row since the balun was retuned (`doc/cimd3_typical.md`), and two of the tone's four sign changes leave a runt on one LO line (`doc/sign_change_glitch.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the single 25 % pulses die in every cell, which costs the tone and C-IMD3 there (`doc/slow_corner.md`). A cell that forms the pulse at its pre-driver, and two that form it in the power stage itself, were tried and did not meet the rows (`doc/cell_local_pulses.md`). The cell bench drives the whole array with the quad bench's LO edges and takes every pulse at the bottom plates from both edges in all four sign states, so it reads the first cell's losses in full: single pulses 8 to 22 ps short and merged pulses 10 to 36 ps long at typical (`doc/cell_pulse_width.md`). A clock core that kept its devices within 1.32 V at typical and slow was taken back, because it moved one mismatch sample of the image to -27.9 dBc (`doc/device_voltage_quad.md`).
+The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, schematic), whose figures the later job repeats. The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The C-IMD3 at typical, -29.2 dBc, misses its row since the balun was retuned (`doc/cimd3_typical.md`), and two of the tone's four sign changes leave a runt on one LO line (`doc/sign_change_glitch.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the single 25 % pulses die in every cell, which costs the tone and C-IMD3 there (`doc/slow_corner.md`). A cell that forms the pulse at its pre-driver, and two that form it in the power stage itself, were tried and did not meet the rows (`doc/cell_local_pulses.md`). The cell bench drives the whole array with the quad bench's LO edges and takes every pulse at the bottom plates from both edges in all four sign states, so it reads the first cell's losses in full: single pulses 8 to 22 ps short and merged pulses 10 to 36 ps long at typical (`doc/cell_pulse_width.md`). A clock core that kept its devices within 1.32 V at typical and slow was taken back, because it moved one mismatch sample of the image to -27.9 dBc (`doc/device_voltage_quad.md`).
 
 ## Using it
 
@@ -66,7 +66,7 @@ Run the main job, the single-sideband bench at typical, which prints its figures
 python3 -m pip install -r requirements.txt && make ssb
 ```
 
-Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build, unit tests, `signoff run signoff/txdac.toml` whole, then the open list). It takes about 56 minutes on 8 cores:
+Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build, unit tests, `signoff run signoff/txdac.toml` whole, then the open list). It takes about 58 minutes on 8 cores:
 
 ```
 bash .ci/run
@@ -90,21 +90,22 @@ The sign-off run also plants the fault in `tests/faults/` on a copy of the proje
 
 ## Run time
 
-Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit 06f94ad, sampled every 15 s, so each is good to about a quarter of a minute. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
+Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit a0e7391, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
 
 | Bench | Simulated | typ | slow | fast |
 |---|---|---|---|---|
-| ssb | 72.3 ns, whole circuit | 14.6 | 14.3 | 16.9 |
-| fullcode | 72.3 ns, whole circuit | 14.4 | 13.3 | 17.1 |
-| leak | 126.1 ns, whole circuit | 23.1 | 21.4 | 27.6 |
-| stress | 75.5 ns, whole circuit | 14.2 | 13.4 | 16.6 |
-| quad | 12 ns, clock core with the array | 3.1 | 3.1 | 2.9 |
-| cell | 25.8 ns, array alone | 5.7 | 5.5, stopped with no pulse | 6.1 |
-| phase | 17 ns, clock core, one data_delay and the kit buffers | 1.1 | 1.3 | 1.5 |
-| load | AC, array at full code | under 0.3 | not run | not run |
-| ssb, 8 mismatch samples at typ | 72.3 ns each | 12.9 to 14.6 each | | |
+| ssb | 72.3 ns, whole circuit | 12.9 | 12.7 | 15.7 |
+| fullcode | 72.3 ns, whole circuit | 13.2 | 12.3 | 15.0 |
+| leak | 126.1 ns, whole circuit | 24.1 | 23.3 | 27.4 |
+| stress | 75.5 ns, whole circuit | 14.0 | 13.6 | 16.9 |
+| quad | 12 ns, clock core with the array | 3.0 | 2.9 | 3.7 |
+| cell | 25.8 ns, array alone | 5.2 | 4.8, stopped with no pulse | 5.4 |
+| phase | 17 ns, clock core, one data_delay and the kit buffers | 1.1 | 1.2 | 1.2 |
+| load | AC, array at full code | 0.1 | not run | not run |
+| ssb, 8 mismatch samples at typ | 72.3 ns each | 13.5 to 14.8 each | | |
+| phase with the planted fault | 17 ns | 0.8 | 0.8 | 0.8 |
 
-The whole CI job ran 27 ngspice runs in 55.7 minutes of wall time and 329 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. Each whole-circuit run at typical costs about 14.5 CPU minutes against the budget of 14, so the budget is missed (R30 of `doc/design_review.rst`). `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`).
+The whole CI job ran 33 ngspice runs in 57.5 minutes of wall time and 347 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,500. In the job before, the ssb run at typical took 14.6 CPU minutes, so a whole-circuit run at typical costs 13 to 15 minutes against the budget of 14 (R30 of `doc/design_review.rst`). `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`).
 
 ## Files
 
