@@ -38,7 +38,7 @@ The cause is the speed of the process at that corner. A chain of equal inverters
 | 3 | Nine inverters at a taper of 1.46, P/N 1.2, first driver 0.8u/1.0u, weight-1 and weight-2 chains sized as weight 3 | 27 to 35 ps long in every cell, merged and separate within 3 ps of each other | Weight 8 crosses (separate pulses 14 to 15 ps short, merged 43 ps long), weights 4, 2 and 1 do not |
 | 4 | First driver, NAND2 and NAND3 PMOS resized or skewed, nine settings (below) | not run | No setting passes both single and merged pulses |
 
-Attempt 4 ran on a short deck of the weight-8 and weight-1 cells (`python3 sizing/product_stage/stages.py --corner slow --set NAME=VALUE`, schematic), which prints the high time of the pulse at every stage. With the cell as it is, the NAND2 output at slow carries a 102 ps pulse and the first driver's output a low pulse of only 47 ps, so the first driver, which drives nine second-stage units, is where the single pulse dies. A larger first driver (0.8/1.6 to 1.2/2.0 um), with or without a larger NAND2, loads the NAND2 and NAND3 more and kills the pulse one stage earlier. A first driver skewed towards its falling edge (1.2/0.5 um) passes the single pulses, 175 ps wide at the weight-8 bottom plate, but then holds the merged pulses' chain high, and 1.0/0.7 um with a 0.8 um NAND3 PMOS does the same. The pulse width through the chain behaves as if bistable at slow, so no sizing of one stage moves both kinds of pulse back to their widths.
+Attempt 4 ran on a short deck of the weight-8 and weight-1 cells (`python3 sizing/product_stage/stages.py --corner slow --set NAME=VALUE`, schematic), which prints the high time of the pulse at every stage. With the cell as it is, the NAND2 output at slow carries a 102 ps pulse that peaks at 0.96 V, the first driver's output falls only to 0.43 V (a low pulse of about 50 ps below mid-supply), and the second driver's output peaks at 0.11 V, so the first driver, which drives nine second-stage units, is where the single pulse dies. A larger first driver (0.8/1.6 to 1.2/2.0 um), with or without a larger NAND2, loads the NAND2 and NAND3 more and kills the pulse one stage earlier. A first driver skewed towards its falling edge (1.2/0.5 um) passes the single pulses, 175 ps wide at the weight-8 bottom plate, but then holds the merged pulses' chain high, and 1.0/0.7 um with a 0.8 um NAND3 PMOS does the same. The pulse width through the chain behaves as if bistable at slow, so no sizing of one stage moves both kinds of pulse back to their widths.
 
 A NAND3 with balanced edges (0.55u stacks, 1.55u PMOS, the same LO load) was also tried with attempt 3. Its three-high stacks then no longer pull the output below 0.16 V at slow. None of the attempts beat the design above at typical, so the cell keeps its five-stage chain.
 

@@ -59,6 +59,6 @@ The cell bench (all four sign states, both edges, LO edges picked from the suppl
 | Delay spread over the ten cells, ps (cell) | at most 10 | | **52.8** | | **22.2** |
 | Array device voltage, V (cell, a bound for the logic MOS) | at most 1.32 | | **1.49** | | **1.85** |
 
-At ss_cold and ss_passives_bcs the single 25 % pulses die in the drivers of the weight-8 cell X0 and the bench stops at its first single-pulse window, as it does at the slow corner. At ff_hot_low (fast MOS at 1.08 V and 85 C) and at ff_passives_wcs the cell bench runs through and misses the same rows as at the locked corners, at ff_hot_low by about as much as at typical. The ff_hot_low column comes from a rerun after the bench's check for a pulse outside its segment was mended. The first run stopped there on a live merged pulse (`doc/cell_pulse_width.md`). The ss crossings stopped at the first single-pulse window under both versions of the check. The divider divides well above the 4.9 GHz clock at every crossing.
+At ss_cold and ss_passives_bcs no single 25 % pulse reaches the bottom plate of the weight-8 cell X0, and the bench stops at its first single-pulse window, as it does at the slow corner. The chain was not plotted at these crossings. At ff_hot_low (fast MOS at 1.08 V and 85 C) and at ff_passives_wcs the cell bench runs through and misses the same rows as at the locked corners, at ff_hot_low by about as much as at typical. The ff_hot_low column comes from a rerun after the bench's check for a pulse outside its segment was mended. The first run stopped there on a live merged pulse (`doc/cell_pulse_width.md`). The ss crossings stopped at the first single-pulse window under both versions of the check. The divider divides well above the 4.9 GHz clock at every crossing.
 
 The cell's failures at the crossings follow from its pulse chain (`doc/cell_pulse_width.md`, `doc/cell_local_pulses.md`) and are listed in `signoff/pending` under crossing_cell_ss and crossing_cell_ff_hot_low. The earlier cell bench, with one sign state and the leading edges only, gave a width error of 23.7 ps at ff_hot_low and 5.7 ps at ff_passives_wcs, and no pulse at the two ss crossings.
