@@ -7,7 +7,7 @@ LEAK_SWITCH ?= 16
 STRESS_HOLD ?= 2
 CODES := $(addprefix $(BUILD)/codes/,ssb.txt fullcode.txt leak.txt stress.txt)
 
-.PHONY: all logic codes test signoff ssb divider tables crossings clean
+.PHONY: all logic codes test signoff ssb divider tables crossings mismatch clean
 
 all: logic codes
 
@@ -46,6 +46,14 @@ CROSSING_BENCHES ?= quad cell phase divider
 CROSSING_CORNERS ?= ss_cold ff_hot_low ss_passives_bcs ff_passives_wcs
 crossings: all
 	$(PYTHON) benches/crossings.py --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --out $(BUILD)/crossings
+
+# Quad and cell benches under mismatch, one gate group at a time, outside CI
+MISMATCH_SEEDS ?= 8
+MISMATCH_JOBS ?= 4
+MISMATCH_GROUPS ?= all divider_latches divider_buffers selector lo_buffer array none
+mismatch: all
+	$(PYTHON) benches/mismatch.py --bench quad --groups $(MISMATCH_GROUPS) --seeds $(MISMATCH_SEEDS) --jobs $(MISMATCH_JOBS) --out $(BUILD)/mismatch
+	$(PYTHON) benches/mismatch.py --bench cell --groups all --seeds $(MISMATCH_SEEDS) --jobs $(MISMATCH_JOBS) --out $(BUILD)/mismatch
 
 # Sizing tables from ngspice sweeps
 tables:
