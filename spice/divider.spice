@@ -78,16 +78,4 @@ XMP2LO270 lo270_b lo270_a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.7
 XMN3LO270 lo270 lo270_b vss vss sg13_lv_nmos w=6.1u l=0.13u ng=4 as=1.616p ad=1.159p ps=11.27u pd=7.62u
 XMP3LO270 lo270 lo270_b vdd vdd sg13_lv_pmos w=14.9u l=0.13u ng=4 as=3.949p ad=2.831p ps=24.47u pd=16.42u
 
-* estimated wire loads
-XCWCKP ckp vss cparasitic c=4f
-XCWCKN ckn vss cparasitic c=4f
-XCWMP mp vss cparasitic c=2f
-XCWMN mn vss cparasitic c=2f
-XCWSP sp vss cparasitic c=2f
-XCWSN sn vss cparasitic c=2f
-XCWLO0 lo0 vss cparasitic c=10f
-XCWLO90 lo90 vss cparasitic c=10f
-XCWLO180 lo180 vss cparasitic c=10f
-XCWLO270 lo270 vss cparasitic c=10f
-
 .ends divider

@@ -52,14 +52,4 @@ XMPXQP qn qp vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.3
 XMNXQN qp qn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 XMPXQN qp qn vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u
 
-* estimated wire loads
-XCWIP_2 ip_2 vss cparasitic c=3f
-XCWQP_2 qp_2 vss cparasitic c=3f
-XCWIN_2 in_2 vss cparasitic c=3f
-XCWQN_2 qn_2 vss cparasitic c=3f
-XCWIP_3 ip_3 vss cparasitic c=3f
-XCWQP_3 qp_3 vss cparasitic c=3f
-XCWIN_3 in_3 vss cparasitic c=3f
-XCWQN_3 qn_3 vss cparasitic c=3f
-
 .ends lo_buffer

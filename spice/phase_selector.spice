@@ -230,14 +230,4 @@ XMPXQP qn qp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMNXQN qp qn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPXQN qp qn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* estimated wire loads
-XCWIP ip vss cparasitic c=4f
-XCWQP qp vss cparasitic c=4f
-XCWIN in vss cparasitic c=4f
-XCWQN qn vss cparasitic c=4f
-XCWC1 c1 vss cparasitic c=6f
-XCWC2 c2 vss cparasitic c=6f
-XCWC3 c3 vss cparasitic c=6f
-XCWC4 c4 vss cparasitic c=6f
-
 .ends phase_selector
