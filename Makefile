@@ -7,7 +7,7 @@ LEAK_SWITCH ?= 16
 STRESS_HOLD ?= 2
 CODES := $(addprefix $(BUILD)/codes/,ssb.txt fullcode.txt leak.txt stress.txt)
 
-.PHONY: all logic codes test signoff ssb divider tables crossings clean
+.PHONY: all logic codes layout test signoff ssb divider tables crossings clean
 
 all: logic codes
 
@@ -24,10 +24,15 @@ codes: $(CODES)
 $(CODES) &: benches/make_codes.py Makefile
 	$(PYTHON) benches/make_codes.py --out $(BUILD)/codes --leak-switch $(LEAK_SWITCH) --stress-hold $(STRESS_HOLD)
 
-# Unit tests, the whole sign-off run and the open list
-test: all
+# Clock core layout from the block netlists
+layout:
+	$(PYTHON) layout/clock_core.py
+
+# Unit tests, both sign-off runs and the open list
+test: all layout
 	$(PYTHON) -m pytest -v tests
 	@status=0; signoff run signoff/txdac.toml || status=$$?; \
+	signoff run signoff/clock_core.toml || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Single-sideband bench at typical, with its spectrum plot

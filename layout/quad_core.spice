@@ -1,0 +1,109 @@
+Quadrature error of the clock core, short deck
+
+.include ../spice/clock_core.spice
+.include ../spice/dac_array.spice
+.include ../benches/balun.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param fclk=4.9g
+* 0-100% ramp for 25 ps 10-90% edges
+.param tramp=31.25p
+
+* Supplies, ramped
+Vdd vdd 0 PWL(0 0 100p {vdd})
+Vdig vdig 0 PWL(0 0 100p {vdig})
+Vss vss 0 0
+
+* Clock through 50 ohm
+Vclkp clkp_src 0 PULSE(0 {vdd} 150p {tramp} {tramp} {0.5/fclk-tramp} {1/fclk})
+Vclkn clkn_src 0 PULSE({vdd} 0 150p {tramp} {tramp} {0.5/fclk-tramp} {1/fclk})
+Rclkp clkp_src clk_p 50
+Rclkn clkn_src clk_n 50
+
+* Sign states 00, 10, 01, 11 in turn, 3 ns each, through kit buffers
+Vsign_i sign_i_src 0 PWL(0 0 3n 0 3.02n {vdig} 6n {vdig} 6.02n 0 9n 0 9.02n {vdig})
+Vsign_q sign_q_src 0 PWL(0 0 6n 0 6.02n {vdig})
+Xbuf_sign_i sign_i sign_i_src vdig vss sg13g2_buf_4
+Xbuf_sign_q sign_q sign_q_src vdig vss sg13g2_buf_4
+
+* Clock core, with the array as its LO load, data held low
+Xcore vdd vss clk_p clk_n sign_i sign_q ip qp in qn clock_core
+Xarr vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ ip qp in qn outp outn vcm dac_array
+
+* Balun into 50 ohm
+Xbal outp outn vcm rf balun
+Rload rf 0 50
+
+* Break the start-up symmetry
+.ic v(xcore.xdiv.mp)=0.3
+
+.control
+set num_threads=1
+save v(vdd) v(xarr.ip_end) v(xarr.qp_end) v(xarr.in_end) v(xarr.qn_end)
+
+tran 1p 12n 0 5p
+echo quad_core: transient done
+
+let period = 2 / 4.9e9
+let quarter = period / 4
+let vsup = v(vdd)[length(v(vdd)) - 1]
+let vhalf = vsup / 2
+
+* Ideal phase of each line in quarter periods, per sign state
+compose phase_ip values 0 3 1 2
+compose phase_qp values 3 0 2 1
+compose phase_in values 2 1 3 0
+compose phase_qn values 1 2 0 3
+
+let quad_err_ps = 0
+let state_index = 0
+
+foreach state 00 10 01 11
+  * Measure late in the state, because the edges still drift for a few LO periods after a sign change
+  let window = 2.2e-9 + 3e-9 * state_index
+
+  foreach line ip qp in qn
+    let rise_{$line} = -1
+    let fall_{$line} = -1
+    meas tran rise_{$line} when v(xarr.{$line}_end)=$&vhalf rise=1 from=$&window
+    let value = rise_{$line}
+    if value < 0
+      echo quad_core: no rising edge on {$line} in state $state
+      quit 1
+    end
+    let fall_from = rise_{$line}
+    meas tran fall_{$line} when v(xarr.{$line}_end)=$&vhalf fall=1 from=$&fall_from
+    let value = fall_{$line}
+    if value < 0
+      echo quad_core: no falling edge on {$line} in state $state
+      quit 1
+    end
+
+    * Phase error against ip, wrapped to half a period
+    let line_phase = phase_{$line}[state_index] - phase_ip[state_index]
+    let offset = rise_{$line} - rise_ip - line_phase * quarter
+    let rise_error_{$line} = offset - period * floor(offset / period + 0.5)
+    let offset = fall_{$line} - fall_ip - line_phase * quarter
+    let fall_error_{$line} = offset - period * floor(offset / period + 0.5)
+  end
+
+  * Spacing of every I line against every Q line
+  foreach iline ip in
+    foreach qline qp qn
+      let spacing_ps = abs(rise_error_{$qline} - rise_error_{$iline}) * 1e12
+      if spacing_ps > quad_err_ps
+        let quad_err_ps = spacing_ps
+      end
+      let spacing_ps = abs(fall_error_{$qline} - fall_error_{$iline}) * 1e12
+      if spacing_ps > quad_err_ps
+        let quad_err_ps = spacing_ps
+      end
+    end
+  end
+  let state_index = state_index + 1
+end
+
+echo quad_err_ps = $&quad_err_ps
+.endc
+.end
