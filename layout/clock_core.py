@@ -27,9 +27,9 @@ METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
 
 # Pitches and clearances, um
-TRACK_PITCH = 1.0
+TRACK_PITCH = 1.4
 TRACK_WIDTH = 0.3
-TRUNK_PITCH = 0.8
+TRUNK_PITCH = 1.6
 TRUNK_WIDTH = 0.3
 DEVICE_GAP = 1.0
 TAP_EVERY = 24.0
@@ -67,6 +67,9 @@ ROWS += [
 ]
 
 LO_LINES = [("ip", "qp"), ("in", "qn")]
+
+# Nets whose tracks span the same stretch in every band, so their loads match
+MATCHED = [("lo0", "lo90", "lo180", "lo270"), ("xdiv_ckp", "xdiv_ckn")]
 
 
 def mirror_name(block, name):
@@ -414,6 +417,12 @@ def main():
         for net in spans:
             if net in trunked:
                 spans[net] += trunk_x[net]
+        for group in MATCHED:
+            present = [net for net in group if net in spans]
+            if present:
+                union = [x for net in present for x in spans[net]]
+                for net in present:
+                    spans[net] = [min(union), max(union)]
         order = []
         present_lo = [pair for pair in LO_LINES if any(net in spans for net in pair)]
         if present_lo:
@@ -546,6 +555,7 @@ def main():
 
     # Tracks and their vias to the trunks
     trunk_levels = {}
+    vss_tracks = []
     for band in bands:
         rows_used, placement, spans = tracks[band]
         for index, used in enumerate(rows_used):
@@ -554,6 +564,8 @@ def main():
                 if net == "vss" and low == high:
                     continue
                 box(top, METAL2, low, level - TRACK_WIDTH / 2, high, level + TRACK_WIDTH / 2)
+                if net == "vss":
+                    vss_tracks.append((level, low, high))
                 for x in trunk_x.get(net, []):
                     if low < x < high:
                         via(top, VIA2, x, level)
@@ -571,6 +583,9 @@ def main():
     for slot in shield_slots:
         for x in (-(1.0 + slot * TRUNK_PITCH), 1.0 + slot * TRUNK_PITCH):
             box(top, METAL3, x - TRUNK_WIDTH / 2, lo_low, x + TRUNK_WIDTH / 2, height)
+            for level, low, high in vss_tracks:
+                if low < x < high and lo_low < level < height:
+                    via(top, VIA2, x, level)
 
     # Port labels on each port's trunk, the LO lines at the top edge
     for net in core_ports:
