@@ -67,6 +67,8 @@ ROWS += [
 ]
 
 LO_LINES = [("ip", "qp"), ("in", "qn")]
+TAPS = {"n": "ptap", "p": "ntap"}
+RAILS = {"n": "vss", "p": "vdd"}
 
 # Nets whose tracks span the same stretch in every band, so their loads match
 MATCHED = [("lo0", "lo90", "lo180", "lo270"), ("xdiv_ckp", "xdiv_ckn")]
@@ -271,63 +273,96 @@ def main():
     cells = make_device_cells(wanted)
     footprints = {name: Footprint(cells[name], tap=name.endswith("tap")) for name in wanted}
 
-    # Place each half outwards from the centre, with taps no farther apart than TAP_EVERY
-    def lay_out_half(kind, items):
-        tap = "ptap" if kind == "n" else "ntap"
-        rail = "vss" if kind == "n" else "vdd"
-        sequence = []
+    # Place each half outwards from the centre, with taps no farther apart than TAP_EVERY.
+    # A stripe is an NMOS row with the PMOS row above it. Where both rows list partners one for one,
+    # the devices share columns, so the gates of an inverter meet on one straight Metal1 line.
+    def lay_out_stripe(n_items, p_items):
+        aligned = len(n_items) == len(p_items)
+        lists = [n_items, p_items] if aligned else [n_items]
+        placed_rows = [[] for _ in lists]
+        x = 0.0
         since_tap = 0.0
-        for index, (what, device) in enumerate(items):
-            if what == "device":
-                width = footprints[device["cell"]].width
-                if since_tap + width > TAP_EVERY and index < len(items) - 2:
-                    sequence.append((tap, {"s": rail}))
+        for index in range(len(lists[0])):
+            column = [items[index] for items in lists]
+            if column[0][0] == "device":
+                width = max(footprints[device["cell"]].width for _, device in column)
+                if since_tap + width > TAP_EVERY and index < len(lists[0]) - 2:
+                    for row, kind in zip(placed_rows, "np"):
+                        row.append((x, TAPS[kind], {"s": RAILS[kind]}))
+                    x += footprints["ptap"].width + DEVICE_GAP
                     since_tap = 0.0
-                sequence.append((device["cell"], device))
+                for row, (_, device) in zip(placed_rows, column):
+                    row.append((x + (width - footprints[device["cell"]].width) / 2, device["cell"], device))
                 since_tap += width + DEVICE_GAP
             else:
-                sequence.append((tap, {"s": rail}))
+                for row, kind in zip(placed_rows, "np"):
+                    row.append((x, TAPS[kind], {"s": RAILS[kind]}))
+                width = footprints["ptap"].width
                 since_tap = 0.0
-        return sequence
+            x += width + DEVICE_GAP
+        if not aligned:
+            placed_rows.append(lay_out_stripe(p_items, p_items)[0])
+            placed_rows[1] = [(offset, "ntap" if name == "ptap" else name, device)
+                              for offset, name, device in placed_rows[1]]
+            placed_rows[1] = [(offset, name, {"s": "vdd"} if name == "ntap" else device)
+                              for offset, name, device in placed_rows[1]]
+        return placed_rows
 
-    # Horizontal positions, um from the axis, before the centre zone is known
+    # Horizontal positions, um from the centre zone
     halves = []
-    for kind, left, right in row_items:
-        row = []
-        for items in (left, right):
-            x = 0.0
-            half = []
-            for name, device in lay_out_half(kind, items):
-                footprint = footprints[name]
-                half.append((x, name, device))
-                x += footprint.width + DEVICE_GAP
-            row.append(half)
-        halves.append((kind, row))
+    for stripe in range(0, len(row_items), 2):
+        (n_kind, n_left, n_right), (p_kind, p_left, p_right) = row_items[stripe], row_items[stripe + 1]
+        if (n_kind, p_kind) != ("n", "p"):
+            raise SystemExit("layout: rows must alternate NMOS and PMOS")
+        left = lay_out_stripe(n_left, p_left)
+        right = lay_out_stripe(n_right, p_right)
+        halves.append(("n", [left[0], right[0]]))
+        halves.append(("p", [left[1], right[1]]))
 
-    # Connections: S/D down to the band below a row, gates up to the band above
-    # Band 2r is below row r, band 2r+1 above it.
+    # Bands: below an NMOS row its sources and drains, above it its gates, then the PMOS gates,
+    # the PMOS row and above it its sources and drains
+    def band_of(row_index, terminal):
+        stripe, upper = divmod(row_index, 2)
+        if upper:
+            return 4 * stripe + (2 if terminal == "g" else 3)
+        return 4 * stripe + (1 if terminal == "g" else 0)
+
+    def gate_centre(footprint):
+        return (footprint.fingers[0][0] + footprint.fingers[-1][1]) / 2
+
+    # Connections, before the centre zone is known: (net, x, side, row)
     connections = {}
+    joined = set()
     for row_index, (kind, row) in enumerate(halves):
         for side, half in enumerate(row):
             sign = -1 if side == 0 else 1
+            below = {}
+            if kind == "p":
+                for offset, name, device in halves[row_index - 1][1][side]:
+                    footprint = footprints[name]
+                    if footprint.fingers:
+                        below[round(offset + gate_centre(footprint) - footprint.x0, 4)] = device["g"]
             for offset, name, device in half:
                 footprint = footprints[name]
                 for strip_index, (centre, _) in enumerate(footprint.strips):
                     x = sign * (offset + centre - footprint.x0)
                     net = device["s"] if strip_index % 2 == 0 else device["d"]
-                    connections.setdefault(2 * row_index, []).append((net, x, side))
+                    connections.setdefault(band_of(row_index, "s"), []).append((net, x, side, row_index))
                 if footprint.fingers:
-                    centre = (footprint.fingers[0][0] + footprint.fingers[-1][1]) / 2
-                    x = sign * (offset + centre - footprint.x0)
-                    connections.setdefault(2 * row_index + 1, []).append((device["g"], x, side))
+                    local = offset + gate_centre(footprint) - footprint.x0
+                    if below.get(round(local, 4)) == device["g"]:
+                        joined.add((row_index, side, round(local, 4)))
+                        continue
+                    connections.setdefault(band_of(row_index, "g"), []).append(
+                        (device["g"], sign * local, side, row_index))
 
     bands = range(2 * len(halves))
-    nets_in_band = {band: {net for net, _, _ in connections.get(band, [])} for band in bands}
+    nets_in_band = {band: {net for net, _, _, _ in connections.get(band, [])} for band in bands}
 
     # Which side each net lives on
     sides = {}
     for band in bands:
-        for net, _, side in connections.get(band, []):
+        for net, _, side, _ in connections.get(band, []):
             sides.setdefault(net, set()).add(side)
     lo_nets = {net for pair in LO_LINES for net in pair}
     trunked = {net for net in sides
@@ -337,7 +372,7 @@ def main():
     shield_slots = [0, 2, 4]
     lo_band = min(band for band in bands if nets_in_band[band] & lo_nets)
     bundle_half = 2.0 + len(shield_slots + LO_LINES) * TRUNK_PITCH
-    centre_of_row = [bundle_half if 2 * row_index + 1 >= lo_band else 1.2
+    centre_of_row = [bundle_half if band_of(row_index, "g" if row_index % 2 == 0 else "d") >= lo_band else 1.2
                      for row_index in range(len(halves))]
 
     def shift(x, side, row_index):
@@ -345,7 +380,8 @@ def main():
         return x - centre if side == 0 else x + centre
 
     for band in bands:
-        connections[band] = [(net, shift(x, side, band // 2), side) for net, x, side in connections.get(band, [])]
+        connections[band] = [(net, shift(x, side, row_index), side)
+                             for net, x, side, row_index in connections.get(band, [])]
 
     # Mirror partners, from the pairs of devices
     partner = {}
@@ -392,6 +428,14 @@ def main():
         if net in done:
             continue
         if sides[net] == {0, 1}:
+            mate = partner.get(net)
+            if mate not in (None, net) and mate in trunked and mate not in done and sides.get(mate) == {0, 1}:
+                # One trunk each for a net and its mirror image, the net's on the left
+                x = place(median(where[net][0] + [-abs(value) for value in where[net][1]]), [net, mate])
+                trunk_x[net] = [x]
+                trunk_x[mate] = [-x]
+                done |= {net, mate}
+                continue
             x = place(median(where[net][0]), [net])
             trunk_x[net] = [x, -x]
             done.add(net)
@@ -481,21 +525,24 @@ def main():
     for name in wanted:
         library.add(cells[name])
 
+    def stack_band(band, y):
+        count = len(tracks[band][0])
+        band_y[band] = [y + BAND_MARGIN + index * TRACK_PITCH for index in range(count)]
+        return y + 2 * BAND_MARGIN + max(count - 1, 0) * TRACK_PITCH
+
     y = 0.0
     band_y = {}
     row_y = []
     for row_index, (kind, row) in enumerate(halves):
-        below = 2 * row_index
-        count = len(tracks[below][0])
-        band_y[below] = [y + BAND_MARGIN + index * TRACK_PITCH for index in range(count)]
-        y += 2 * BAND_MARGIN + max(count - 1, 0) * TRACK_PITCH + ROW_MARGIN
-        row_y.append(y)
         tallest = max(footprints[name].height for half in row for _, name, _ in half)
-        y += tallest + GATE_PAD_HIGH + ROW_MARGIN
-        above = below + 1
-        count = len(tracks[above][0])
-        band_y[above] = [y + index * TRACK_PITCH for index in range(count)]
-        y += max(count - 1, 0) * TRACK_PITCH + 2 * BAND_MARGIN
+        if kind == "n":
+            y = stack_band(band_of(row_index, "s"), y) + ROW_MARGIN
+            row_y.append(y)
+            y = stack_band(band_of(row_index, "g"), y + tallest + GATE_PAD_HIGH + ROW_MARGIN)
+        else:
+            y = stack_band(band_of(row_index, "g"), y) + ROW_MARGIN + GATE_PAD_HIGH
+            row_y.append(y)
+            y = stack_band(band_of(row_index, "s"), y + tallest + ROW_MARGIN)
     height = y + 1.0
 
     # Devices, wells, gate straps and stubs
@@ -503,6 +550,12 @@ def main():
         rows_used, placement, _ = tracks[band]
         return [band_y[band][index] for index in placement[net]]
 
+    def stub(x, half_width, start, level):
+        box(top, METAL1, x - half_width, start, x + half_width, level)
+        box(top, METAL1, x - 0.105, level - 0.145, x + 0.105, level + 0.145)
+        via(top, VIA1, x, level)
+
+    pad_tops = {}
     for row_index, (kind, row) in enumerate(halves):
         base = row_y[row_index]
         for side, half in enumerate(row):
@@ -516,34 +569,43 @@ def main():
                 def to_global(x):
                     return shift(sign * (offset + x - footprint.x0), side, row_index)
 
-                # Source and drain stubs down to their tracks
+                # Source and drain stubs away from the gates, to their tracks
                 for strip_index, (centre, width) in enumerate(footprint.strips):
                     net = device["s"] if strip_index % 2 == 0 else device["d"]
                     x = to_global(centre)
-                    start = base + (0.2 if footprint.tap else 0.0)
-                    for level in track_y(2 * row_index, net):
-                        box(top, METAL1, x - width / 2, start, x + width / 2, level - 0.145)
-                        box(top, METAL1, x - max(width, 0.21) / 2, level - 0.145, x + max(width, 0.21) / 2, level + 0.145)
-                        via(top, VIA1, x, level)
+                    if kind == "n":
+                        start = base + (0.2 if footprint.tap else 0.0)
+                    else:
+                        start = base + footprint.height - (0.2 if footprint.tap else 0.0)
+                    for level in track_y(band_of(row_index, "s"), net):
+                        stub(x, width / 2, start, level)
                 if not footprint.fingers:
                     continue
 
-                # Gate strap above the fingers, one contact in the middle
-                top_edge = base + footprint.height
+                # Gate strap on the side of the other row, one contact in the middle
+                if kind == "n":
+                    edge, outward = base + footprint.height, 1
+                else:
+                    edge, outward = base, -1
                 lefts = [to_global(finger[0]) for finger in footprint.fingers]
                 rights = [to_global(finger[1]) for finger in footprint.fingers]
                 for low, high in zip(lefts, rights):
-                    box(top, POLY, low, top_edge, high, top_edge + GATE_PAD_HIGH)
+                    box(top, POLY, low, edge, high, edge + outward * GATE_PAD_HIGH)
                 centre = (min(lefts + rights) + max(lefts + rights)) / 2
-                box(top, POLY, min(min(lefts + rights), centre - 0.15), top_edge + GATE_PAD_LOW,
-                    max(max(lefts + rights), centre + 0.15), top_edge + GATE_PAD_HIGH)
-                pad_centre = top_edge + (GATE_PAD_LOW + GATE_PAD_HIGH) / 2
+                near, far = edge + outward * GATE_PAD_LOW, edge + outward * GATE_PAD_HIGH
+                box(top, POLY, min(min(lefts + rights), centre - 0.15), near,
+                    max(max(lefts + rights), centre + 0.15), far)
+                pad_centre = (near + far) / 2
                 box(top, CONT, centre - 0.08, pad_centre - 0.08, centre + 0.08, pad_centre + 0.08)
-                box(top, METAL1, centre - 0.15, top_edge + GATE_PAD_LOW, centre + 0.15, top_edge + GATE_PAD_HIGH)
-                for level in track_y(2 * row_index + 1, device["g"]):
-                    box(top, METAL1, centre - 0.1, top_edge + GATE_PAD_LOW, centre + 0.1, level + 0.145)
-                    box(top, METAL1, centre - 0.105, level - 0.145, centre + 0.105, level + 0.145)
-                    via(top, VIA1, centre, level)
+                box(top, METAL1, centre - 0.15, near, centre + 0.15, far)
+                local = round(offset + gate_centre(footprint) - footprint.x0, 4)
+                if kind == "n":
+                    pad_tops[(row_index, side, local)] = far
+                if (row_index, side, local) in joined:
+                    box(top, METAL1, centre - 0.1, pad_tops[(row_index - 1, side, local)], centre + 0.1, far)
+                    continue
+                for level in track_y(band_of(row_index, "g"), device["g"]):
+                    stub(centre, 0.1, near, level)
 
             # One well over each half row of PMOS and its taps
             if kind == "p":
