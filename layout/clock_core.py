@@ -72,6 +72,7 @@ RAILS = {"n": "vss", "p": "vdd"}
 
 # Nets whose tracks span the same stretch in every band, so their loads match
 MATCHED = [("lo0", "lo90", "lo180", "lo270"), ("xdiv_ckp", "xdiv_ckn")]
+GROUP_OF = {net: group for group in MATCHED for net in group}
 
 
 def mirror_name(block, name):
@@ -408,6 +409,7 @@ def main():
     occupied = [(-(1.0 + slot * TRUNK_PITCH), lo_band, len(bands)) for slot in range(len(shield_slots + LO_LINES))]
 
     def place(desired, nets):
+        nets = [member for net in nets for member in GROUP_OF.get(net, (net,)) if member in reach]
         low = min(min(reach[net]) for net in nets)
         high = max(max(reach[net]) for net in nets)
         desired = min(desired, -TRUNK_PITCH / 2)
@@ -486,36 +488,68 @@ def main():
         extent = [x for xs in spans.values() for x in xs]
         full = [min(extent) - 0.3, max(extent) + 0.3]
 
-        # Greedy packing: a net may share a track with nets whose spans do not come near
+        # Greedy packing in the plane folded about the axis, so that a net and its mirror image
+        # share one track; a net may share a track with nets whose spans do not come near
+        mirror = {}
+        for left, right in partner.items():
+            if left != right and left in spans and right in spans and not {left, right} & set(mirror):
+                mirror[left], mirror[right] = right, left
+
+        def folded(nets):
+            xs = [x for net in nets for x in spans[net]]
+            if min(xs) < 0 < max(xs):
+                return 0.0, max(abs(x) for x in xs) + 0.3
+            return min(abs(x) for x in xs) - 0.3, max(abs(x) for x in xs) + 0.3
+
         rows_used = []
+        folds = []
         placement = {}
+
+        groups = []
+
+        def new_track(items, fold):
+            rows_used.append(items)
+            folds.append(fold)
+            return len(rows_used) - 1
+
         for net in order:
-            if net == "vss" and present_lo:
-                rows_used.append([("vss", full[0], full[1])])
-                placement.setdefault("vss", []).append(len(rows_used) - 1)
+            if net in placement:
                 continue
-            low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
+            if net == "vss" and present_lo:
+                placement.setdefault("vss", []).append(new_track([("vss", full[0], full[1])], None))
+                continue
             if net in lo_nets:
                 mate = [pair for pair in LO_LINES if net in pair][0]
-                other = mate[1] if net == mate[0] else mate[0]
-                if other in placement:
-                    track = placement[other][0]
-                    rows_used[track].append((net, low, high))
-                    placement[net] = [track]
-                    continue
-                rows_used.append([(net, low, high)])
-                placement[net] = [len(rows_used) - 1]
+                members = [member for member in mate if member in spans]
+                track = new_track([], None)
+                for member in members:
+                    rows_used[track].append((member, min(spans[member]) - 0.3, max(spans[member]) + 0.3))
+                    placement[member] = [track]
                 continue
+            group = [net]
+            mate = mirror.get(net)
+            if mate and mate not in placement and max(spans[net]) < 0 < min(spans[mate]) or \
+                    mate and mate not in placement and max(spans[mate]) < 0 < min(spans[net]):
+                group.append(mate)
+            for member in group:
+                placement[member] = []
+            groups.append(group)
+
+        for group in sorted(groups, key=lambda members: (min(spans[members[0]]), members)):
+            intervals = [(member, min(spans[member]) - 0.3, max(spans[member]) + 0.3) for member in group]
             for track, used in enumerate(rows_used):
-                if any(item[0] in lo_nets or item[0] == "vss" and present_lo for item in used):
+                if folds[track] is None:
                     continue
-                if all(high + 0.6 < item[1] or low - 0.6 > item[2] for item in used):
-                    used.append((net, low, high))
-                    placement[net] = [track]
+                if all(high + 0.6 < item[1] or low - 0.6 > item[2]
+                       for _, low, high in intervals for item in used):
                     break
             else:
-                rows_used.append([(net, low, high)])
-                placement[net] = [len(rows_used) - 1]
+                track = new_track([], None)
+                folds[track] = []
+            for item in intervals:
+                rows_used[track].append(item)
+                placement[item[0]] = [track]
+
         tracks[band] = (rows_used, placement, spans)
 
     # Vertical positions
@@ -634,8 +668,14 @@ def main():
                         trunk_levels.setdefault((net, x), []).append(level)
 
     # Trunks, the LO lines up to the top edge
+    # Matched nets get trunks of one length, each as long as the longest of its group
     for (net, x), levels in trunk_levels.items():
+        group = [levels for (member, _), levels in trunk_levels.items() if member in GROUP_OF.get(net, (net,))]
+        longest = max(max(member) - min(member) for member in group)
         low, high = min(levels) - 0.25, max(levels) + 0.25
+        if net in GROUP_OF and not net in lo_nets:
+            low = max(min(min(member) for member in group) - 0.25, high - longest - 0.5)
+            high = low + longest + 0.5
         if net in lo_nets:
             high = height
         box(top, METAL3, x - TRUNK_WIDTH / 2, low, x + TRUNK_WIDTH / 2, high)
