@@ -52,26 +52,38 @@ ROWS = [
     ("p", "xsel", ["XMPSI", "XMPDA1", "XMPDB1", "XMPDC1", "XMPDP1",
                    "XMPDA3", "XMPDB3", "XMPDC3", "XMPDP3"]),
 ]
-for line in ("IP", "IN"):
-    ROWS.append(("n", "xsel", [f"XMN{kind}{line}{index}" for index in "1234" for kind in "PST"]
-                 + [f"XMN4{line}{stack}{position}" for stack in "0123" for position in "0123"]))
-    ROWS.append(("p", "xsel", [f"XMP{kind}{line}{index}" for index in "1234" for kind in "PS"]
-                 + [f"XMP4{line}{stack}" for stack in "0123"]))
-ROWS[-2][2].extend(["XMNXIP", "XMNXIN"])
-ROWS[-1][2].extend(["XMPXIP", "XMPXIN"])
+
+
+def multiplexer_rows(line, extra=()):
+    return [("n", "xsel", [f"XMN{kind}{line}{index}" for index in "1234" for kind in "PST"]
+             + [f"XMN4{line}{stack}{position}" for stack in "0123" for position in "0123"]
+             + [f"XMN{name}" for name in extra]),
+            ("p", "xsel", [f"XMP{kind}{line}{index}" for index in "1234" for kind in "PS"]
+             + [f"XMP4{line}{stack}" for stack in "0123"]
+             + [f"XMP{name}" for name in extra])]
+
+
+# The LO buffers sit between the two multiplexer stripes, so ip_sel and in_sel run alike.
+# The selector's back-to-back pairs stand beside the first buffer stages that their nets drive.
+ROWS += multiplexer_rows("IP")
 ROWS += [
-    ("n", "xbuf", ["XMNIP4", "XMNIP3", "XMNIP2", "XMNIP1", "XMNXIP",
-                   "XMNIN4", "XMNIN3", "XMNIN2", "XMNIN1", "XMNXIN"]),
-    ("p", "xbuf", ["XMPIP4", "XMPIP3", "XMPIP2", "XMPIP1", "XMPXIP",
-                   "XMPIN4", "XMPIN3", "XMPIN2", "XMPIN1", "XMPXIN"]),
+    ("n", "xbuf", ["XMNIP4", "XMNIP3", "XMNIP2", "XMNIP1", "xsel:XMNXIP", "XMNXIP",
+                   "XMNIN4", "XMNIN3", "XMNIN2", "XMNIN1", "xsel:XMNXIN", "XMNXIN"]),
+    ("p", "xbuf", ["XMPIP4", "XMPIP3", "XMPIP2", "XMPIP1", "xsel:XMPXIP", "XMPXIP",
+                   "XMPIN4", "XMPIN3", "XMPIN2", "XMPIN1", "xsel:XMPXIN", "XMPXIN"]),
 ]
+ROWS += multiplexer_rows("IN")
 
 LO_LINES = [("ip", "qp"), ("in", "qn")]
 TAPS = {"n": "ptap", "p": "ntap"}
+SHIELD = "shield"
 RAILS = {"n": "vss", "p": "vdd"}
 
 # Nets whose tracks span the same stretch in every band, so their loads match
-MATCHED = [("lo0", "lo90", "lo180", "lo270"), ("xdiv_ckp", "xdiv_ckn")]
+MATCHED = [("lo0", "lo90", "lo180", "lo270"), ("xdiv_ckp", "xdiv_ckn"), ("ip_sel", "qp_sel", "in_sel", "qn_sel"),
+           ("xdiv_lo0_a", "xdiv_lo90_a", "xdiv_lo180_a", "xdiv_lo270_a")]
+MATCHED += [tuple(f"xbuf_{line}_{stage}" for line in ("ip", "qp", "in", "qn")) for stage in "123"]
+MATCHED += [tuple(f"xsel_{line}_y{index}" for line in ("ip", "qp", "in", "qn")) for index in "1234"]
 GROUP_OF = {net: group for group in MATCHED for net in group}
 
 
@@ -223,9 +235,10 @@ def main():
     # Pair every device with its mirror partner
     placed = set()
     rows = []
-    for kind, block, left_names in ROWS:
+    for kind, row_block, left_names in ROWS:
         pairs = []
-        for name in left_names:
+        for entry in left_names:
+            block, name = entry.split(":") if ":" in entry else (row_block, entry)
             partner = mirror_name(block, name)
             for key in ((block, name), (block, partner)):
                 if key not in devices:
@@ -465,10 +478,18 @@ def main():
                 spans[net] += trunk_x[net]
         for group in MATCHED:
             present = [net for net in group if net in spans]
-            if present:
-                union = [x for net in present for x in spans[net]]
+            if not present:
+                continue
+            union = [x for net in present for x in spans[net]]
+            if all(max(spans[net]) < 0 or min(spans[net]) > 0 for net in present):
+                # One-sided nets match their distance from the axis
+                near, far = min(abs(x) for x in union), max(abs(x) for x in union)
                 for net in present:
-                    spans[net] = [min(union), max(union)]
+                    sign = 1 if min(spans[net]) > 0 else -1
+                    spans[net] = [sign * near, sign * far]
+                continue
+            for net in present:
+                spans[net] = [min(union), max(union)]
         order = []
         present_lo = [pair for pair in LO_LINES if any(net in spans for net in pair)]
         if present_lo:
@@ -478,9 +499,17 @@ def main():
             for left, right in present_lo:
                 spans[left] = [min(left_span), max(left_span)]
                 spans[right] = [min(right_span), max(right_span)]
-            order.append("vss")
+            order.append(SHIELD)
             for left, right in present_lo:
-                order += [left, right, "vss"]
+                order += [left, right, SHIELD]
+
+        # Ground tracks between the LO phases, so each phase has the same neighbours
+        present_phases = [net for net in MATCHED[0] if net in spans]
+        if present_phases:
+            if not order:
+                order.append(SHIELD)
+            for net in present_phases:
+                order += [net, SHIELD]
         for net in sorted(spans, key=lambda item: (min(spans[item]), item)):
             if net not in order:
                 order.append(net)
@@ -513,10 +542,13 @@ def main():
             return len(rows_used) - 1
 
         for net in order:
-            if net in placement:
+            if net in placement and net != SHIELD:
                 continue
-            if net == "vss" and present_lo:
+            if net == SHIELD:
                 placement.setdefault("vss", []).append(new_track([("vss", full[0], full[1])], None))
+                continue
+            if net in present_phases:
+                placement[net] = [new_track([(net, min(spans[net]) - 0.3, max(spans[net]) + 0.3)], None)]
                 continue
             if net in lo_nets:
                 mate = [pair for pair in LO_LINES if net in pair][0]
