@@ -1,0 +1,90 @@
+# Clock core layout
+
+The clock core (divider, phase selector and LO buffers, 312 MOS) is drawn by `layout/clock_core.py` from the kit's PCells. The script reads every device's w, l and ng from `spice/divider.spice`, `spice/phase_selector.spice` and `spice/lo_buffer.spice` each time it runs, so the drawing follows the netlists and no size is written twice. It writes `build/layout/clock_core.gds`. Build it and sign it off with:
+
+```
+make layout
+signoff run signoff/clock_core.toml
+```
+
+![Clock core layout](clock_core_layout.png)
+
+The plot above is made by `python3 layout/plot_layout.py` from the GDS of the commit that carries it.
+
+## How it is drawn
+
+The core is two halves mirrored about a vertical axis. The I half (master latch and the lo0 and lo180 buffers, the ip and in multiplexers, the ip and in LO chains, the c1 and c3 decoders) lies left of the axis, and every device of the Q half is the mirror image of its partner there, with the partner's own sizes. The devices stand in stripes, each an NMOS row with a PMOS row above it, from the bottom:
+
+| Stripe | Left half | Right half |
+|---|---|---|
+| 1 | Master latch, its stack-node dummies and keepers, ckn input inverter and aligner, first lo0 and lo180 buffer stages | Slave latch, ckp input inverter and aligner, first lo90 and lo270 stages |
+| 2 | Second and third lo0 and lo180 stages | Second and third lo90 and lo270 stages |
+| 3 | sign_i inverter, c1 and c3 decoders with their select inverters | sign_q inverter, c2 and c4 decoders |
+| 4 | ip multiplexer (NAND2 selects, cyclic NAND4) | qp multiplexer |
+| 5 | ip and in LO chains, back-to-back pairs of the selector and of the buffer | qp and qn LO chains and pairs |
+| 6 | in multiplexer | qn multiplexer |
+
+The LO chains sit between the two multiplexer stripes, so ip_sel and in_sel run over alike lengths. Where an NMOS row and its PMOS row list partners one for one, the two devices share a column, and the gates of an inverter meet on one straight Metal1 line. Every row half starts with a tap, then a dummy, and ends with a dummy and a tap. A dummy has the gate length and finger width of its neighbour, two fingers, and every terminal on its rail. Taps stand at most 24 um apart, and each half of a PMOS row has one NWell over it and its ntap1s.
+
+Sources and drains leave a row on the side away from the gates, and every terminal reaches a Metal2 track of its own net by a straight Metal1 stub and a via. Each row has a band of tracks on each side. A net that touches more than one band has a Metal3 trunk near its devices, and every trunk reserves its mirror image for the partner net, so the Q half stays the mirror of the I half. A net and its mirror image share one track.
+
+The four LO lines (ip, in, qp, qn) run on Metal3 up the middle to the top edge, between ground shields (vss, vss, line, vss, line, vss on each side of the axis), and in every band they touch, each line's track lies between two vss tracks. Both lines of a half have tracks of one span in every band, so all four lines have the same length, width, via count and neighbours. The four divider phases (lo0, lo90, lo180, lo270) get tracks of one span with a vss track between each pair, and the clock pair, the first divider buffer outputs, the NAND2 outputs, the selector outputs and the LO chain nets get tracks of one span per group.
+
+## Results
+
+Every figure below comes from one run of `signoff run signoff/clock_core.toml` on the layout of this commit, and the quad figures are from the extracted core (Magic, capacitance only) driving the array's schematic.
+
+| Check or figure | Result |
+|---|---|
+| DRC, kit KLayout deck (density and antenna rules not run) | no violation |
+| LVS | 312 devices and 10 ports match |
+| Area, clock_core.area_um2 | 53,145 um² (144.7 x 367.3 um) |
+| Extracted wiring capacitance, clock_core.wiring_fF | 2,377 fF in all |
+| Planted layout fault (lo_shield_on_line) | caught by LVS |
+
+| Net, extracted wiring capacitance | fF |
+|---|---|
+| Latch outputs mp, mn, sp, sn | 19 to 20 |
+| Divider clocks ckp, ckn | 50, 52 |
+| LO phases lo0 to lo270 | 70 each |
+| Selector outputs ip_sel to qn_sel | 47 |
+| LO lines ip, in, qp, qn | 68 each |
+
+The schematic carried estimated wire loads of 2 fF on each latch output, 4 fF on each divider clock, 10 fF on each phase and 4 fF on each LO line. They have left the block netlists, because LVS refuses them as ideal elements and the extracted core now carries the wiring.
+
+| Quadrature error, quad_core bench, ps | typ | slow | fast |
+|---|---|---|---|
+| Extracted core | **10.34** | **no value** | **3.47** |
+| Row quad_error_core | at most 0.8 | at most 0.8 | at most 0.8 |
+
+At slow the deck stops with "no falling edge on qp in state 00". At typ every sign state shows one line whose duty is 3.3 to 4.8 % short, and that line is the one that carries lo270 in that state (quad_core at typ, extracted, edges from the run log).
+
+The whole-circuit quad bench gives the same quadrature error with the extracted core at typ. These figures come from `signoff sim signoff/txdac.toml quad --corner typ --samples 0` with the clock core's layout key set in `signoff/txdac.toml`, the array on its schematic:
+
+| quad bench at typ | Schematic core with estimated wire loads | Extracted core |
+|---|---|---|
+| quad_err_ps (at most 0.8) | 0.29 | **10.34** |
+| duty_err_pct (at most 0.5) | | **4.76** |
+| iq_duty_diff_pct (at most 0.2) | | **4.67** |
+| edge_ps (at most 35) | 32.6 | **41.4** |
+| vmax_core_v (at most 1.32) | 1.31 | 1.27 |
+
+The schematic figures are those of the core before its wire loads left the netlists, and the run with the extracted core was not repeated at slow or fast.
+
+## Wire load on the divider
+
+The divider is sized for a couple of femtofarads of wire on each latch output, and the drawn routing gives it ten times as much. The attempts, each simulated on quad_core at typ with the extracted core:
+
+| Attempt | Latch output load, fF | Result at typ |
+|---|---|---|
+| Every trunk in a zone on the axis, rows far apart | 108 | The latches did not toggle |
+| Trunks near their devices, data and keeper devices next to the axis | 34 | The divider divided erratically and stopped in state 11 |
+| NMOS and PMOS rows in stripes with shared columns and joined gates, one trunk per mirrored pair | 20 | 12.87 ps |
+| A net and its mirror image on one track | 20 | 8.85 ps |
+| LO chains between the multiplexers, ground tracks between phases, matched spans | 20 | 10.34 ps |
+
+The remaining error follows lo270, whose chain is the mirror image of lo180's and carries the same wiring capacitance within 1 fF. Note that the extracted latch outputs couple to one another by up to 4 fF, and that Magic gave one vss dummy the whole junction area of vss, so mirrored devices need not carry equal junction areas in the extracted netlist. Neither cause was tested. A divider that works at slow with this layout needs either a compact hand-drawn latch pair, with latch outputs of a few micrometres, or latch and buffer sizes chosen for about 20 fF of wire.
+
+## Planted fault
+
+`tests/faults/lo_shield_on_line.patch` draws the second ground shield of the LO bundle in the slot of the in and qn lines, which shorts both lines to vss on Metal3. signoff builds the patched copy with `make layout`, and its LVS must fail. It does, with "the ports vss and in are shorted".
