@@ -71,9 +71,9 @@ The whole-circuit quad bench gives the same quadrature error with the extracted 
 
 The schematic figures are those of the core before its wire loads left the netlists, and the run with the extracted core was not repeated at slow or fast.
 
-## Wire load on the divider
+## Wire load and coupling in the divider
 
-The divider is sized for a couple of femtofarads of wire on each latch output, and the drawn routing gives it ten times as much. The attempts, each simulated on quad_core at typ with the extracted core:
+The divider is sized for a couple of femtofarads of wire on each latch output. The first drawings gave it far more, and the attempts below were each simulated on quad_core at typ with the extracted core:
 
 | Attempt | Latch output load, fF | Result at typ |
 |---|---|---|
@@ -83,7 +83,15 @@ The divider is sized for a couple of femtofarads of wire on each latch output, a
 | A net and its mirror image on one track | 20 | 8.85 ps |
 | LO chains between the multiplexers, ground tracks between phases, matched spans | 20 | 10.34 ps |
 
-The remaining error follows lo270, whose chain is the mirror image of lo180's and carries the same wiring capacitance within 1 fF. Note that the extracted latch outputs couple to one another by up to 4 fF, and that Magic gave one vss dummy the whole junction area of vss, so mirrored devices need not carry equal junction areas in the extracted netlist. Neither cause was tested. A divider that works at slow with this layout needs either a compact hand-drawn latch pair, with latch outputs of a few micrometres, or latch and buffer sizes chosen for about 20 fF of wire.
+Two checks outside the committed tree show where the remaining error comes from, both at typ:
+
+| Check | quad_err_ps |
+|---|---|
+| Schematic core with 20 fF (cparasitic) on each of mp, mn, sp and sn and no other wire load, `signoff sim signoff/clock_core.toml quad_core --corner typ --schematic` on a copy | 0.31 |
+| Extracted core with every coupling capacitor between two signal nets split into two capacitors to vss, the quad_core deck of the typ run in plain ngspice | 3.98 |
+| Extracted core as drawn | 10.34 |
+
+The latch load alone therefore costs little at typ, and about 6 ps of the error comes from coupling between switching nets. The 4 ps left without coupling show up as the in line running 2 to 6 ps early against ip in every state. The ip and in paths lie in different stripes and are not mirror images of each other, so their loads can differ where the groups of matched spans do not reach. The latch load does matter at slow, where the quad_core deck stops. A layout that meets the row needs a compact latch pair with latch outputs a few micrometres long, the ip and in multiplexers in one stripe, and ground between every pair of switching tracks.
 
 ## Planted fault
 
