@@ -28,7 +28,7 @@ The LO chains sit between the two multiplexer stripes, so ip_sel and in_sel run 
 
 Sources and drains leave a row on the side away from the gates, and every terminal reaches a Metal2 track of its own net by a straight Metal1 stub and a via. Each row has a band of tracks on each side. A net that touches more than one band has a Metal3 trunk near its devices, and every trunk reserves its mirror image for the partner net, so the Q half stays the mirror of the I half. A net and its mirror image share one track.
 
-The four LO lines (ip, in, qp, qn) run on Metal3 up the middle to the top edge, between ground shields (vss, vss, line, vss, line, vss on each side of the axis), and in every band they touch, each line's track lies between two vss tracks. Both lines of a half have tracks of one span in every band, so all four lines have the same length, width, via count and neighbours. The four divider phases (lo0, lo90, lo180, lo270) get tracks of one span with a vss track between each pair, and the clock pair, the first divider buffer outputs, the NAND2 outputs, the selector outputs and the LO chain nets get tracks of one span per group.
+The four LO lines (ip, in, qp, qn) run on Metal3 up the middle to the top edge, between ground shields (from the axis outwards on each side: vss, ip or qp, vss, in or qn, vss), and in every band they touch, each line's track lies between two vss tracks. Both lines of a half have tracks of one span in every band, so all four lines have the same length, width, via count and neighbours. The four divider phases (lo0, lo90, lo180, lo270) get tracks of one span with a vss track between each pair, and the clock pair, the first divider buffer outputs, the NAND2 outputs, the selector outputs and the LO chain nets get tracks of one span per group.
 
 ## Results
 
@@ -59,17 +59,17 @@ The schematic carried estimated wire loads of 2 fF on each latch output, 4 fF on
 
 At slow the deck stops with "no falling edge on qp in state 00". At typ every sign state shows one line whose duty is 3.3 to 4.8 % short, and that line is the one that carries lo270 in that state (quad_core at typ, extracted, edges from the run log).
 
-The whole-circuit quad bench gives the same quadrature error with the extracted core at typ. These figures come from `signoff sim signoff/txdac.toml quad --corner typ --samples 0` with the clock core's layout key set in `signoff/txdac.toml`, the array on its schematic:
+The whole-circuit quad bench gives the same quadrature error with the extracted core at typ. Both columns come from `signoff sim signoff/txdac.toml quad --corner typ --samples 0`, the first on a copy of commit f394dc4 (the core's schematic with its estimated wire loads), the second with the clock core's layout key set in `signoff/txdac.toml`. The array is on its schematic in both:
 
 | quad bench at typ | Schematic core with estimated wire loads | Extracted core |
 |---|---|---|
 | quad_err_ps (at most 0.8) | 0.29 | **10.34** |
-| duty_err_pct (at most 0.5) | | **4.76** |
-| iq_duty_diff_pct (at most 0.2) | | **4.67** |
+| duty_err_pct (at most 0.5) | 0.15 | **4.76** |
+| iq_duty_diff_pct (at most 0.2) | 0.13 | **4.67** |
 | edge_ps (at most 35) | 32.6 | **41.4** |
 | vmax_core_v (at most 1.32) | 1.31 | 1.27 |
 
-The schematic figures are those of the core before its wire loads left the netlists, and the run with the extracted core was not repeated at slow or fast.
+The run with the extracted core was not repeated at slow or fast.
 
 ## Wire load and coupling in the divider
 
@@ -88,10 +88,10 @@ Two checks outside the committed tree show where the remaining error comes from,
 | Check | quad_err_ps |
 |---|---|
 | Schematic core with 20 fF (cparasitic) on each of mp, mn, sp and sn and no other wire load, `signoff sim signoff/clock_core.toml quad_core --corner typ --schematic` on a copy | 0.31 |
-| Extracted core with every coupling capacitor between two signal nets split into two capacitors to vss, the quad_core deck of the typ run in plain ngspice | 3.98 |
+| Extracted core with every coupling capacitor between two nets other than vss split into two capacitors to vss, the quad_core deck of the typ run in plain ngspice | 3.98 |
 | Extracted core as drawn | 10.34 |
 
-The latch load alone therefore costs little at typ, and about 6 ps of the error comes from coupling between switching nets. The 4 ps left without coupling show up as the in line running 2 to 6 ps early against ip in every state. The ip and in paths lie in different stripes and are not mirror images of each other, so their loads can differ where the groups of matched spans do not reach. The latch load does matter at slow, where the quad_core deck stops. A layout that meets the row needs a compact latch pair with latch outputs a few micrometres long, the ip and in multiplexers in one stripe, and ground between every pair of switching tracks.
+The latch load alone therefore costs little at typ, and about 6 ps of the error comes from coupling between switching nets. The 4 ps left without coupling show up mostly as the in line running up to 6 ps early against ip. The ip and in paths lie in different stripes and are not mirror images of each other, so their loads can differ where the groups of matched spans do not reach. Why the deck stops at slow was not examined. A layout that meets the row needs a compact latch pair with latch outputs a few micrometres long, the ip and in multiplexers in one stripe, and ground between every pair of switching tracks.
 
 ## Planted fault
 
