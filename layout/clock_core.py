@@ -263,6 +263,10 @@ def main():
     # Collect kit cells
     wanted = {"ptap": ("ptap1", {"w": "1u", "l": "2u"}), "ntap": ("ntap1", {"w": "1u", "l": "2u"})}
     def register(device):
+        # The kit's PCell draws a finger under 0.3 um off the 10 nm grid without contacts
+        finger = device["w"] / device["ng"]
+        if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+            raise SystemExit(f"layout: a finger of {finger:g} um gets no contacts from the kit's PCell")
         name = cell_name(device["kind"], device["w"], device["l"], device["ng"])
         params = {"w": f"{device['w']:.4g}u", "l": f"{device['l']:.4g}u", "ng": str(device["ng"])}
         wanted[name] = (f"{device['kind']}mos", params)

@@ -92,7 +92,7 @@ Two checks outside the committed tree show where the remaining error comes from,
 | Extracted core with every coupling capacitor between two nets other than vss split into two capacitors to vss, the quad_core deck of the typ run in plain ngspice | 3.98 |
 | Extracted core as drawn | 10.34 |
 
-The latch load alone therefore costs little at typ, and about 6 ps of the error comes from coupling between switching nets. The 4 ps left without coupling show up mostly as the in line running up to 6 ps early against ip. The ip and in paths lie in different stripes and are not mirror images of each other, so their loads can differ where the groups of matched spans do not reach. Why the deck stops at slow was not examined. Grounding every track apart lengthened the wiring enough to stop the divider, so the coupling has to go by shorter wires, not by more ground. A layout that meets the row needs a compact latch pair with latch outputs a few micrometres long, the ip and in multiplexers in one stripe, and ground between every pair of switching tracks.
+The latch load alone therefore costs little at typ, and about 6 ps of the error comes from coupling between switching nets. The 4 ps left without coupling show up mostly as the in line running up to 6 ps early against ip. The ip and in paths lie in different stripes and are not mirror images of each other, so their loads can differ where the groups of matched spans do not reach. Why the deck stops at slow was not examined. Grounding every track apart lengthened the wiring enough to stop the divider, so ground tracks alone do not help here. A layout that meets the row needs a compact latch pair with latch outputs a few micrometres long, the ip and in multiplexers in one stripe, and ground between every pair of switching tracks.
 
 ## Planted fault
 
