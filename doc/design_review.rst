@@ -49,8 +49,10 @@ later part, the table says so and the part stands in ``signoff/pending``.
      - The ``image_mismatch`` row runs eight fixed-seed samples of ``ssb``. With every
        clock-core gate still at minimum length its worst sample read -29.1 dBc at commit
        5480f75 and -30.04 dBc at commit 06f94ad, which meets the row by less than the
-       integration setting's possible optimism (``doc/image_mismatch.md``). The quad bench
-       under mismatch as a make target comes with the mismatch work.
+       integration setting's possible optimism (``doc/image_mismatch.md``). ``make mismatch``
+       runs the quad bench under the same eight seeds, one gate group at a time. No group
+       dominates, and five attempts with longer or stronger devices moved its image by at
+       most 0.5 dB, so the margin is still not there.
    * - R5
      - A pulse-width error counts once in a merged pulse and twice in a separate pair,
        and stage asymmetry could reach 10 to 14 ps.

@@ -50,11 +50,17 @@ Every figure below comes from the schematic, with every analog block as transist
 | I against Q path, both edges, all sign states, ps (cell) | at most 0.3 | **3.9** | **no pulse** | **1.23** |
 | Delay spread over the ten cells, ps (cell) | at most 10 | **57.7** | **no pulse** | **24.9** |
 
-At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.5 mW) and say nothing about the bias. The cell bench stops there with no figure, at its first window without a pulse. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
+At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.5 mW) and say nothing about the bias. The cell bench stops there with no figure, at its first window without a pulse. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. `make mismatch` runs the quad bench under the same eight seeds, one gate group at a time: no group dominates, and five attempts with longer or stronger devices moved its image by at most 0.5 dB (`doc/image_mismatch.md`). The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
 The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, schematic), whose figures the later job repeats. The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The C-IMD3 at typical, -29.2 dBc, misses its row since the balun was retuned (`doc/cimd3_typical.md`), and two of the tone's four sign changes leave a runt on one LO line (`doc/sign_change_glitch.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the single 25 % pulses die in every cell, which costs the tone and C-IMD3 there (`doc/slow_corner.md`). A cell that forms the pulse at its pre-driver, and two that form it in the power stage itself, were tried and did not meet the rows (`doc/cell_local_pulses.md`). The cell bench drives the whole array with the quad bench's LO edges and takes every pulse at the bottom plates from both edges in all four sign states, so it reads the first cell's losses in full: single pulses 8 to 22 ps short and merged pulses 10 to 36 ps long at typical (`doc/cell_pulse_width.md`). A clock core that kept its devices within 1.32 V at typical and slow was taken back, because it moved one mismatch sample of the image to -27.9 dBc (`doc/device_voltage_quad.md`).
+
+## Clock core layout
+
+![Clock core layout](doc/clock_core_layout.png)
+
+The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.7 ps at typical and 4.54 ps at fast and no value at slow (the deck finds no falling edge on one line), against 0.8 ps, so every whole-circuit bench above still simulates the clock core's schematic with its estimated wire loads. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
 
 ## Using it
 
@@ -66,15 +72,15 @@ Run the main job, the single-sideband bench at typical, which prints its figures
 python3 -m pip install -r requirements.txt && make ssb
 ```
 
-Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build, unit tests, `signoff run signoff/txdac.toml` whole, then the open list). It takes about 58 minutes on 8 cores:
+Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It takes about 65 minutes on 8 cores:
 
 ```
 bash .ci/run
 ```
 
-The sign-off run also plants the fault in `tests/faults/` on a copy of the project (a data_delay line resistor drawn a tenth as long), and passes only if the phase bench's data_phase_short row then fails.
+The sign-off runs also plant the faults in `tests/faults/` on copies of the project. A data_delay line resistor drawn a tenth as long must fail the phase bench's data_phase_short row, and a ground shield drawn over the in and qn lines of the clock core's layout must fail its LVS.
 
-`make divider` runs the divider sweep at the slow corner, `make crossings` runs the block benches at the crossed corners outside CI (`doc/crossed_corners.md`), and `make tables` remakes the sizing tables in `sizing/tables`.
+`make layout` draws the clock core into `build/layout/clock_core.gds` (`doc/clock_core_layout.md`). `make divider` runs the divider sweep at the slow corner, `make crossings` runs the block benches at the crossed corners outside CI (`doc/crossed_corners.md`), `make mismatch` runs the quad and cell benches under mismatch by gate group (`doc/image_mismatch.md`), and `make tables` remakes the sizing tables in `sizing/tables`.
 
 ## Ports
 
@@ -112,6 +118,7 @@ The whole CI job ran 33 ngspice runs in 57.5 minutes of wall time and 347 CPU mi
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file |
+| layout/ | The clock core's layout script, its KLayout device maker and its plot |
 | benches/ | ngspice testbenches, the balun model, the logic front end and its code tables |
 | rtl/ | Sign-magnitude retiming and thermometer decode |
 | model/ | Spectrum measurement and plot |
