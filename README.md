@@ -18,7 +18,7 @@ The clock core (divider, phase selector and LO buffers) makes four 50% LO phases
 
 ## Results
 
-Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit a0e7391). Its whole-circuit figures equal those of the CI job at commit 06f94ad, whose netlists the tree still carries. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
+Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit b33c016). Its figures equal those of the CI jobs at commits a0e7391 and 06f94ad, whose netlists the tree still carries. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
 
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ Run the main job, the single-sideband bench at typical, which prints its figures
 python3 -m pip install -r requirements.txt && make ssb
 ```
 
-Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It takes about 65 minutes on 8 cores:
+Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It takes about 63 minutes on 8 cores:
 
 ```
 bash .ci/run
@@ -96,22 +96,23 @@ The sign-off runs also plant the faults in `tests/faults/` on copies of the proj
 
 ## Run time
 
-Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit a0e7391, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
+Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit b33c016, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs: the job at commit a0e7391, with the same netlists, took 12.9 CPU minutes for ssb at typical against 15.7 here. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
 
 | Bench | Simulated | typ | slow | fast |
 |---|---|---|---|---|
-| ssb | 72.3 ns, whole circuit | 12.9 | 12.7 | 15.7 |
-| fullcode | 72.3 ns, whole circuit | 13.2 | 12.3 | 15.0 |
-| leak | 126.1 ns, whole circuit | 24.1 | 23.3 | 27.4 |
-| stress | 75.5 ns, whole circuit | 14.0 | 13.6 | 16.9 |
-| quad | 12 ns, clock core with the array | 3.0 | 2.9 | 3.7 |
-| cell | 25.8 ns, array alone | 5.2 | 4.8, stopped with no pulse | 5.4 |
-| phase | 17 ns, clock core, one data_delay and the kit buffers | 1.1 | 1.2 | 1.2 |
+| ssb | 72.3 ns, whole circuit | 15.7 | 15.0 | 18.5 |
+| fullcode | 72.3 ns, whole circuit | 15.7 | 15.2 | 17.9 |
+| leak | 126.1 ns, whole circuit | 23.3 | 22.2 | 27.4 |
+| stress | 75.5 ns, whole circuit | 14.5 | 13.9 | 17.1 |
+| quad | 12 ns, clock core with the array | 3.2 | 3.1 | 3.5 |
+| cell | 25.8 ns, array alone | 5.3 | 4.8, stopped with no pulse | 5.5 |
+| phase | 17 ns, clock core, one data_delay and the kit buffers | 1.2 | 0.9 | 1.1 |
 | load | AC, array at full code | 0.1 | not run | not run |
-| ssb, 8 mismatch samples at typ | 72.3 ns each | 13.5 to 14.8 each | | |
-| phase with the planted fault | 17 ns | 0.8 | 0.8 | 0.8 |
+| ssb, 8 mismatch samples at typ | 72.3 ns each | 13.5 to 15.7 each | | |
+| phase with the planted fault | 17 ns | 1.3 | 1.0 | 1.3 |
+| quad_core, extracted clock core with the array (`signoff/clock_core.toml`) | 12 ns | 3.3 | 2.8, stopped with no edge | 3.3 |
 
-The whole CI job ran 33 ngspice runs in 57.5 minutes of wall time and 347 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,500. In the job before, the ssb run at typical took 14.6 CPU minutes, so a whole-circuit run at typical costs 13 to 15 minutes against the budget of 14 (R30 of `doc/design_review.rst`). `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`).
+The whole CI job ran 36 ngspice runs in 62.5 minutes of wall time and 371 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,500, and a whole-circuit run at typical costs 13 to 16 CPU minutes against the budget of 14 (R30 of `doc/design_review.rst`). `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs.
 
 ## Files
 
