@@ -60,7 +60,7 @@ The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, sche
 
 ![Clock core layout](doc/clock_core_layout.png)
 
-The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.7 ps at typical and 4.54 ps at fast and no value at slow (the deck finds no falling edge on one line), against 0.8 ps, so every whole-circuit bench above still simulates the clock core's schematic with its estimated wire loads. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
+The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.7 ps at typical and 4.54 ps at fast against 0.8 ps, and at slow the extracted divider misses clock edges, so its phases repeat about every 830 ps instead of 408 ps and the deck gives no value, so every whole-circuit bench above still simulates the clock core's schematic with its estimated wire loads. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
 
 ## Using it
 

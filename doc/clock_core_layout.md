@@ -43,7 +43,7 @@ Every figure in the first table comes from one run of `signoff run signoff/clock
 | quad_error_core (at most 0.8 ps), typ / slow / fast | **14.7** / **no value** / **4.54** ps |
 | Planted layout fault (lo_shield_on_line) | caught by LVS |
 
-At slow the deck stops with "no falling edge on ip in state 10". The row stands open in `signoff/pending`.
+At slow the deck stops with "no falling edge on ip in state 10". A rerun of that deck from the CI job at commit b33c016, with the lines and the divider phases saved and plotted, shows why: the extracted divider misses clock edges at slow, so its phases repeat about every 830 ps instead of every 408 ps, and the lines at the far cell follow them. The latch outputs carry about ten times the wire that the divider was sized for (see Wire load and coupling in the divider). The row stands open in `signoff/pending`.
 
 The figures below come from the drawing of the core with stack-node dummies (312 MOS, commit 587cd3d), where the causes were examined. That drawing read 10.34 ps at typ, 3.47 ps at fast and no value at slow, with 53,145 um² and 2,377 fF of wiring.
 
