@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+import array_model
+
 CARRIER_HZ = 2.45e9
 LO_PERIODS = 128
 RECORD_S = LO_PERIODS / CARRIER_HZ
@@ -91,14 +93,17 @@ def read_window(path, names):
     return [found[name] for name in names]
 
 
-def resample(times, values, start, duration=RECORD_S, points=POINTS):
-    """The record from start over duration on a uniform grid of points, by linear interpolation."""
+def resample(times, values, start, duration=RECORD_S, points=POINTS, multiple=LO_PERIODS):
+    """The record from start over duration on a uniform grid of points, by linear interpolation.
+
+    The record must hold a whole number of multiple LO periods: tone periods for a spectrum.
+    """
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
     periods = duration * CARRIER_HZ
     if not math.isfinite(periods) or periods < 1 or abs(periods - round(periods)) > 1e-6:
         raise RecordError(f"a record of {periods:.6g} LO periods is not a whole number of periods")
-    if round(periods) % LO_PERIODS:
-        raise RecordError(f"a record of {round(periods)} LO periods is not a whole number of tone periods ({LO_PERIODS})")
+    if round(periods) % multiple:
+        raise RecordError(f"a record of {round(periods)} LO periods is not a whole number of {multiple} LO periods")
     if times.ndim != 1 or times.shape != values.shape or len(times) < 2:
         raise RecordError("times and values must be equal one-dimensional arrays of two points or more")
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
@@ -114,6 +119,15 @@ def resample(times, values, start, duration=RECORD_S, points=POINTS):
                           f"from {start * 1e9:.4f} ns (to {(start + duration) * 1e9:.4f} ns)")
     grid = start + duration * np.arange(points) / points
     return np.interp(grid, times, values)
+
+
+def fundamental(times, values, start, periods=2, points_per_period=256):
+    """Complex peak amplitude at fc over whole LO periods from start, phase referred to time zero."""
+    duration = periods / CARRIER_HZ
+    points = periods * points_per_period
+    samples = resample(times, values, start, duration, points, multiple=1)
+    grid = start + duration * np.arange(points) / points
+    return complex(2 * np.mean(samples * np.exp(-2j * np.pi * CARRIER_HZ * grid)))
 
 
 def peak_amplitudes(samples):
@@ -156,6 +170,24 @@ def leak_figures(times, values, zero_start, full_start):
     return {"lo_dbc": zero - full}
 
 
+def codes_figures(times, values, first_start, hold):
+    """Static image and C-IMD3 from the last two LO periods of each of the 16 held codes, 17 holds in all."""
+    # Allow the six digits that a deck prints
+    periods = hold * CARRIER_HZ
+    if abs(periods - round(periods)) > 1e-3 or round(periods) < 3:
+        raise RecordError(f"a hold of {periods:.6g} LO periods is not a whole number of three or more")
+    hold = round(periods) / CARRIER_HZ
+    window = 2 / CARRIER_HZ
+
+    # Take the first code from the second pass, because the first pass starts it from rest
+    holds = [index or array_model.SAMPLES for index in range(array_model.SAMPLES)]
+    phasors = [fundamental(times, values, first_start + (index + 1) * hold - window) for index in holds]
+    figures = array_model.record_figures(phasors)
+    return {"tone_dbm": dbm(math.sqrt(figures["tone"]) / array_model.SAMPLES),
+            "image_dbc": figures["image_dbc"],
+            "cimd3_dbc": figures["cimd3_dbc"]}
+
+
 def measure(bench, folder):
     """Figures of one bench from <bench>_load.txt and <bench>_window.txt in folder."""
     folder = Path(folder)
@@ -168,12 +200,14 @@ def measure(bench, folder):
         return fullcode_figures(times, load, *read_window(window, ["start_ns"]))
     if bench == "leak":
         return leak_figures(times, load, *read_window(window, ["start_ns", "start2_ns"]))
+    if bench == "codes":
+        return codes_figures(times, load, *read_window(window, ["start_ns", "hold_ns"]))
     raise RecordError(f"no bench {bench}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bench", required=True, choices=["ssb", "fullcode", "leak"])
+    parser.add_argument("--bench", required=True, choices=["ssb", "fullcode", "leak", "codes"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args()
     if not arguments.dir:

@@ -224,3 +224,61 @@ def test_whole_record_of_two_tone_periods():
     times = simulator_times(140e-9)
     samples = spectrum.resample(times, waveform(times, tone=1.0), 10e-9, duration=256 / FC)
     assert spectrum.peak_amplitudes(samples)[258] == pytest.approx(1.0, abs=1e-3)
+
+
+# Held codes
+
+HOLD = 5 / FC
+
+
+def held_codes(times, tone=1.0, image=0.0, cimd3=0.0, first=3e-9, settle=0.0):
+    """Carrier whose phasor steps every hold through the 16-sample record of the given bins, and code 0 again."""
+    index = np.clip(np.floor((times - first) / HOLD).astype(int), -1, 17)
+    samples = np.arange(16)
+    phasors = (tone * np.exp(2j * np.pi * samples / 16) + image * np.exp(-2j * np.pi * samples / 16)
+               + cimd3 * np.exp(-6j * np.pi * samples / 16) + 0.3)
+
+    # Start code 0 from rest in the first pass, as the array does
+    table = np.concatenate([[0.05, 0.6 * phasors[0]], phasors[1:], [phasors[0], 0.05]])
+    phasor = table[index + 1]
+
+    # Perturb the first periods of each hold, which the figures must leave out
+    early = ((times - first) % HOLD) < settle
+    phasor = np.where(early, phasor * 1.7 + 0.4j, phasor)
+    return np.real(phasor * np.exp(2j * np.pi * FC * times))
+
+
+def test_fundamental_of_a_known_phasor():
+    times = simulator_times(5e-9)
+    phasor = 0.8 * np.exp(1j * 0.9)
+    values = np.real(phasor * np.exp(2j * np.pi * FC * times)) + 0.1
+    # Linear interpolation between simulator points of up to 6 ps costs about 0.1 %
+    assert spectrum.fundamental(times, values, 1.234e-9) == pytest.approx(phasor, abs=1e-3)
+
+
+def test_codes_levels_leave_out_the_settling_periods():
+    times = simulator_times(45e-9)
+    values = held_codes(times, tone=0.5, image=0.5 * 10 ** (-41 / 20), cimd3=0.5 * 10 ** (-36.5 / 20),
+                        settle=2.5 / FC)
+    figures = spectrum.codes_figures(times, values, 3e-9, HOLD)
+    assert figures["tone_dbm"] == pytest.approx(spectrum.dbm(0.5), abs=0.02)
+    assert figures["image_dbc"] == pytest.approx(-41.0, abs=0.15)
+    assert figures["cimd3_dbc"] == pytest.approx(-36.5, abs=0.15)
+
+
+def test_codes_swapped_sideband():
+    times = simulator_times(45e-9)
+    figures = spectrum.codes_figures(times, held_codes(times, tone=0.01, image=0.5), 3e-9, HOLD)
+    assert figures["image_dbc"] == pytest.approx(20 * math.log10(50), abs=0.05)
+
+
+def test_codes_record_past_the_run_fails():
+    times = simulator_times(37e-9)
+    with pytest.raises(spectrum.RecordError):
+        spectrum.codes_figures(times, held_codes(times), 3e-9, HOLD)
+
+
+def test_codes_hold_of_a_part_period_fails():
+    times = simulator_times(45e-9)
+    with pytest.raises(spectrum.RecordError):
+        spectrum.codes_figures(times, held_codes(times), 3e-9, 4.5 / FC)
