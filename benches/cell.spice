@@ -2,10 +2,12 @@ Cell testbench, short deck
 .include spice/dac_array.spice
 
 * Timing
-* Source edges into the LO buffer's last stage, picked from the supply: 10-90% edges of 33.2 ps
-* at 1.2 V, 47.9 ps at 1.08 V and 24.1 ps at 1.32 V, the line edges of the quad bench at each corner.
+* Source edges into the LO buffer's last stage, picked from the supply: 10-90% edges of 32.6 ps at
+* 1.2 V, 47.6 ps at 1.08 V and 23.6 ps at 1.32 V, the quad bench's line edges at each corner. The
+* lines' own edges at the far end follow from the last stage and the cells' load, and the deck
+* prints them as lo_edge_rise_ps and lo_edge_fall_ps.
 .param period={1/2.45g}
-.param edge={vdd < 1.14 ? 47.9p : (vdd > 1.26 ? 24.1p : 33.2p)}
+.param edge={vdd < 1.14 ? 47.6p : (vdd > 1.26 ? 23.6p : 32.6p)}
 .param ramp={edge/0.8}
 .param data_edge=30p
 
@@ -158,9 +160,9 @@ foreach w 8 4 2 1
   end
 end
 
-* Run to the end of the last window
+* Run a little past the end of the last window, because the printed stop time is rounded
 let period = 1 / 2.45e9
-let stop_time = (2 + 12 * 5) * period
+let stop_time = (2 + 12 * 5) * period + 20e-12
 tran 1p $&stop_time 0 5p
 echo cell: transient done
 
@@ -233,22 +235,40 @@ foreach w 8 4 2 1
   end
   let low_ps = (t_rise - t_fall) * 1e12
   echo low_gate_p_w{$w}_ps = $&low_ps
-  let plate_rise = -1
-  let plate_fall = -1
-  meas tran plate_rise trig v(xw{$w}.bottom_p) val=$&vlow rise=1 from=$&open targ v(xw{$w}.bottom_p) val=$&vhigh rise=1 from=$&open
-  if plate_rise < 0
-    echo "cell: bottom_p of weight $w does not complete its rise"
+
+  * A plate that misses 90% of the rail in a single pulse has no 10-90% edge, so its peak is printed
+  * in any case and the edges only where the swing completes.
+  let t_up = -1
+  meas tran t_up when v(xw{$w}.bottom_p)=$&vhalf rise=1 from=$&open
+  if t_up < 0
+    echo "cell: no pulse on bottom_p of weight $w"
     quit 1
   end
-  meas tran plate_fall trig v(xw{$w}.bottom_p) val=$&vhigh fall=1 from=$&open targ v(xw{$w}.bottom_p) val=$&vlow fall=1 from=$&open
-  if plate_fall < 0
-    echo "cell: bottom_p of weight $w does not complete its fall"
-    quit 1
+  let pulse_from = t_up - period / 4
+  let pulse_to = t_up + period / 2
+  let plate_peak = -1
+  meas tran plate_peak max v(xw{$w}.bottom_p) from=$&pulse_from to=$&pulse_to
+  echo plate_peak_w{$w}_v = $&plate_peak
+  if plate_peak < vhigh
+    echo "cell: bottom_p of weight $w stays below 90% of the supply in a single pulse"
+  else
+    let plate_rise = -1
+    let plate_fall = -1
+    meas tran plate_rise trig v(xw{$w}.bottom_p) val=$&vlow rise=1 from=$&pulse_from targ v(xw{$w}.bottom_p) val=$&vhigh rise=1 from=$&pulse_from
+    meas tran plate_fall trig v(xw{$w}.bottom_p) val=$&vhigh fall=1 from=$&t_up targ v(xw{$w}.bottom_p) val=$&vlow fall=1 from=$&t_up
+    if plate_rise < 0
+      echo "cell: no 10-90% rise on bottom_p of weight $w"
+      quit 1
+    end
+    if plate_fall < 0
+      echo "cell: no 90-10% fall on bottom_p of weight $w"
+      quit 1
+    end
+    let rise_ps = plate_rise * 1e12
+    let fall_ps = plate_fall * 1e12
+    echo plate_rise_w{$w}_ps = $&rise_ps
+    echo plate_fall_w{$w}_ps = $&fall_ps
   end
-  let rise_ps = plate_rise * 1e12
-  let fall_ps = plate_fall * 1e12
-  echo plate_rise_w{$w}_ps = $&rise_ps
-  echo plate_fall_w{$w}_ps = $&fall_ps
 end
 .endc
 

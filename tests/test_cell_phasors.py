@@ -30,7 +30,8 @@ def synthesize(times, weight, phasors=known_phasor):
     values = np.zeros_like(times)
     for index in range(WINDOWS):
         start = cell_phasors.window_start(index)
-        inside = (times >= start) & (times < start + cell_phasors.WINDOW_PERIODS * PERIOD)
+        stop = start + cell_phasors.WINDOW_PERIODS * PERIOD
+        inside = (times >= start) & ((times < stop) | (index == WINDOWS - 1))
         value = phasors(weight, index // 3, "IQB"[index % 3])
         wave = np.real(value * np.exp(1j * OMEGA * times[inside]))
         wave += 0.2 * np.cos(3 * OMEGA * times[inside] + 0.4) + 0.05
@@ -40,7 +41,7 @@ def synthesize(times, weight, phasors=known_phasor):
     return values
 
 
-def record(path, stop=STOP, drop=None, garble=False):
+def record(path, stop=STOP, drop=None, garble=False, phasors=known_phasor):
     """A wrdata file with uneven time steps, as ngspice writes it."""
     print(f"writing a synthesized record to {path.name}")
     rng = np.random.default_rng(7)
@@ -53,7 +54,7 @@ def record(path, stop=STOP, drop=None, garble=False):
     times = np.unique(np.concatenate([times, edges, [edge - 1e-18 for edge in edges]]))
     times = times[times <= stop]
     names = [f"plate_w{weight}" for weight in cell_phasors.WEIGHTS if weight != drop] + ["supply_w"]
-    columns = [synthesize(times, int(name[7:])) for name in names[:-1]]
+    columns = [synthesize(times, int(name[7:]), phasors) for name in names[:-1]]
     columns.append(np.full_like(times, 2.5e-3))
     lines = [" ".join(["time"] + names)]
     for row, time in enumerate(times):
@@ -72,7 +73,7 @@ def test_known_phasors_come_back(tmp_path):
     for (weight, sign_i, sign_q, kind), value in table.items():
         state_index = cell_phasors.STATES.index((sign_i, sign_q))
         expected = known_phasor(weight, state_index, kind)
-        assert abs(value - expected) < 1e-3 * abs(expected), (weight, sign_i, sign_q, kind)
+        assert abs(value - expected) < 2e-4 * abs(expected), (weight, sign_i, sign_q, kind)
 
 
 def test_half_period_shift_is_seen():
@@ -197,3 +198,24 @@ def test_merged_phasors_of_every_state_share_one_reference():
     rotations = [cell_phasors.ideal_rotation(*state) for state in cell_phasors.STATES]
     assert rotations == [pytest.approx(value) for value in (1, 1j, -1, -1j)]
     assert abs(math.degrees(cmath.phase(cell_phasors.IDEAL_Q / cell_phasors.IDEAL_I)) - 90) < 1e-9
+
+
+def delayed_ideal_phasor(weight, state_index, kind):
+    """Ideal pulses of 1.2 V, every cell 250 ps late."""
+    sign_i, sign_q = cell_phasors.STATES[state_index]
+    delay = 250e-12
+    single_i = (-1) ** sign_i * cell_phasors.IDEAL_I
+    single_q = (-1) ** sign_q * cell_phasors.IDEAL_Q
+    value = {"I": single_i, "Q": single_q, "B": single_i + single_q}[kind]
+    return 1.2 * value * cmath.exp(-1j * OMEGA * delay)
+
+
+def test_ideal_record_gives_the_quantization_floor(tmp_path):
+    record(tmp_path / "cell_plates.txt", phasors=delayed_ideal_phasor)
+    figures = cell_phasors.measure(tmp_path)
+    print(f"figures of ideal pulses: {figures}")
+    assert figures["cimd3_est_dbc"] == pytest.approx(-55.9, abs=0.1)
+    assert figures["image_est_dbc"] < -70
+    assert figures["iq_skew_ps"] < 0.01
+    assert figures["delay_spread_ps"] < 0.01
+    assert figures["array_supply_i_mw"] == pytest.approx(10.5, rel=1e-9)
