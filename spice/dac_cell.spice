@@ -2,7 +2,7 @@
 
 * Data enables, both polarities
 .subckt cell_enable vdd vss d_i d_q data_i_n data_q_n idle
-XNI data_i_n d_i vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ static, drives about 11u of enable gates
+XNI data_i_n d_i vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ static, drives about 14u of enable gates
 XPI data_i_n d_i vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
 XNQ data_q_n d_q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XPQ data_q_n d_q vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
