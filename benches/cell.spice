@@ -202,8 +202,10 @@ echo lo_edge_fall_ps = $&lo_edge_fall_ps
 
 * Chain high times, pre-driver low time and plate edges with single pulses
 * Every node is read in the fourth period of the I-alone window of state 00, where each chain
-* carries a 50% signal and each pre-driver a single pulse.
+* carries a 50% signal and each pre-driver a single pulse. A pulse that starts after that period
+* belongs to a later window, so the single pulse is reported as missing instead.
 let open = (2 + 3) * period
+let close = open + period
 foreach w 8 4 2 1
   foreach node a_p b_p a_n b_n
     let t_rise = -1
@@ -228,13 +230,17 @@ foreach w 8 4 2 1
     echo "cell: no pulse on gate_p of weight $w"
     quit 1
   end
-  meas tran t_rise when v(xw{$w}.gate_p)=$&vhalf rise=1 from=$&t_fall
-  if t_rise < 0
-    echo "cell: pulse without an end on gate_p of weight $w"
-    quit 1
+  if t_fall > close
+    echo "cell: no single pulse reaches vdd/2 on gate_p of weight $w"
+  else
+    meas tran t_rise when v(xw{$w}.gate_p)=$&vhalf rise=1 from=$&t_fall
+    if t_rise < 0
+      echo "cell: pulse without an end on gate_p of weight $w"
+      quit 1
+    end
+    let low_ps = (t_rise - t_fall) * 1e12
+    echo low_gate_p_w{$w}_ps = $&low_ps
   end
-  let low_ps = (t_rise - t_fall) * 1e12
-  echo low_gate_p_w{$w}_ps = $&low_ps
 
   * A plate that misses 90% of the rail in a single pulse has no 10-90% edge, so its peak is printed
   * in any case and the edges only where the swing completes.
@@ -244,10 +250,20 @@ foreach w 8 4 2 1
     echo "cell: no pulse on bottom_p of weight $w"
     quit 1
   end
-  let pulse_from = t_up - period / 4
-  let pulse_to = t_up + period / 2
-  let plate_peak = -1
+  let pulse_from = open
+  let pulse_to = close
+  if t_up < close
+    let pulse_from = t_up - period / 4
+    let pulse_to = t_up + period / 2
+  else
+    echo "cell: no single pulse reaches vdd/2 on bottom_p of weight $w"
+  end
+  let plate_peak = -10
   meas tran plate_peak max v(xw{$w}.bottom_p) from=$&pulse_from to=$&pulse_to
+  if plate_peak < -5
+    echo "cell: no peak on bottom_p of weight $w"
+    quit 1
+  end
   echo plate_peak_w{$w}_v = $&plate_peak
   if plate_peak < vhigh
     echo "cell: bottom_p of weight $w stays below 90% of the supply in a single pulse"

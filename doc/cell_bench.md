@@ -60,3 +60,25 @@ The typical column is from a run with 26.4 ps source edges (run typ2), and the l
 At typical the single pulses complete their swing at every weight (plate peaks 1.22 to 1.24 V), and the cell's C-IMD3 estimate of -40.4 dBc comes from a superposition error near -31 dB in every weight. At slow the plotted bottom_p of weights 8 and 1 peaks at about 0.76 to 0.78 V of 1.08 V in a single pulse (runs slow2 and slow3), so no plate edge is printed there and the estimate falls to -16.7 dBc, as the design review records for this structure. At fast every term is smaller and the estimate reads -48.6 dBc. The weight-1 cell runs 24 ps (typical) and 37 ps (slow) behind the weight-8 cell, of which the line from head to far end is a small part. The worst device at every corner is a pre-driver NAND2 stack device of the weight-1 cell, between the pre-driver output (gate_n at typical, gate_p at slow and fast) and its stack node. In the typical plot the pre-driver outputs overshoot the rail by about 0.1 V.
 
 The development cell holds 148 MOS, so these runs cost more than the bench's budget of 3 to 6 CPU minutes a corner, which a cell of at most 70 MOS meets.
+
+## Figures of the rebuilt cell
+
+These figures come from the cell in `spice/dac_cell.spice` (68 MOS), from the schematic, by `signoff sim signoff/txdac.toml cell` at typical and slow. The fast corner was not run.
+
+| Figure | typ | slow |
+|---|---|---|
+| cimd3_est_dbc | -25.7 | -7.9 |
+| image_est_dbc | -47.9 | -30.7 |
+| iq_skew_ps (worst cell) | 0.61 (w2) | 13.8 (w4) |
+| delay_spread_ps (w1 behind w8) | 25.1 | 33.9 |
+| Superposition error, dB, worst weight | -12.7 (w8) | -0.03 (w1) |
+| array_supply_i_mw | 50.4 | 20.9 |
+| array_supply_b_mw | 38.3 | 28.6 |
+| Chain high times, ps, w8 (a_p, b_p, a_n, b_n) | 196.2, 208.7, 198.4, 202.6 | 163.2, 200.7, 179.3, 177.6 |
+| low_gate_p_w8_ps | 103.1 | none, no single pulse reaches vdd/2 |
+| Plate w8, peak, 10-90% rise and fall | 1.242 V, 40.9 ps, 58.5 ps | 0.011 V, no single pulse |
+| Line edge at the far end, rise and fall, ps | 29.5, 26.0 | 42.6, 37.7 |
+| vmax_cell_v | 1.491 | 1.373 |
+| CPU minutes, transient | about 3.0 | about 3.1 |
+
+Every row of the cell misses at both corners. At typical the single pulses reach the plates, but the superposition error of -13 to -15 dB puts the estimate near -26 dBc. At slow, in the plotted plate difference of state 00, neither weight 8 nor weight 1 makes a single pulse in the I-alone window, weight 8 makes runts in the Q-alone window (one near full swing) while weight 1 stays near zero, and merged pulses swing fully. The estimate therefore falls to -7.9 dBc and the I-to-Q skew reads 13.8 ps. At typical the deck names the worst pair as the weight-8 cell's enable NOR2 PMOS (xen.xpb), between idle and its stack node, at 1.491 V. That node was not plotted.
