@@ -96,6 +96,6 @@ The cell bench drives the lines with the quad bench's edges (40 ps at slow), and
 
 ## Where this leaves the cell
 
-The cell of attempt 17 is kept. It stays within 70 MOS, 6.4 um of gate a line and 34 mW at (63, 0) at typical (33.8 mW on the short deck, 28.5 mW at full code). Its single pulses reach the bottom plates at slow on the side whose late input is on top of the pre-driver, and its C-IMD3 at slow is -27.5 dBc against -8.2 dBc for attempt 6. It is worse than attempt 6 at typical (-18.6 against -25.8 dBc), because its pre-driver stretches the single pulses there. No attempt meets -43 dBc at any corner, and the delay spread at slow (13.3 ps) and the I-to-Q skew at every corner miss their limits.
+The cell of attempt 17 is kept. It stays within 70 MOS and 6.4 um of gate a line. Its supply at (63, 0) at typical is 33.8 mW on the short deck but 37.8 mW on the cell bench, so it misses the 34 mW limit there, and at full code it is 28.5 and 30.5 mW. Its single pulses reach the bottom plates at slow on the side whose late input is on top of the pre-driver, and its C-IMD3 at slow is -27.5 dBc on the short deck (-25.6 dBc on the cell bench) against -8.2 dBc for attempt 6. It is worse than attempt 6 at typical (-18.6 against -25.8 dBc), because its pre-driver stretches the single pulses there. No attempt meets -43 dBc at any corner. On the cell bench the delay spread meets 10 ps at slow (9.4 ps) and misses it at typical (10.8 ps), and the I-to-Q skew and the device voltage miss their limits at both.
 
 The next change is the pre-driver. A symmetric NAND2 removes the runt on one side and needs 4 MOS, which the enable NOR2 could give if the carrier head toggled in idle cells (the supply at (63, 0) and at full code would not change, because every cell is enabled there). A pre-driver that meets every corner then needs faster a and b edges at slow, and the supply figures above put that past 34 mW, as attempt 15 shows (39.2 mW). The codes bench and the fullcode bench were not run on this cell.
