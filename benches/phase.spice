@@ -1,4 +1,4 @@
-phase: data phase and sign lag, clock core with the LO line load and one data_delay
+phase: data phase, sign lag and LO pulse widths at sign changes, clock core with the LO line load and one data_delay
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/clock_core.spice
@@ -84,10 +84,16 @@ xcdi0 vdd 0 di0 phase_cell_load cells=1
 .control
 set num_threads=1
 set xtrtol=7
-save v(vdd) v(xcore.lo0) v(xcore.lo180) v(xcore.lo270) v(xcore.xsel.c2) v(xcore.ip_sel) v(ip) v(ip_end) v(di0)
-tran 5p 17n
+save v(vdd) v(xcore.lo0) v(xcore.lo180) v(xcore.lo270) v(xcore.xsel.c2) v(xcore.ip_sel) v(ip) v(di0)
+save v(sign_i) v(sign_q) v(ip_end) v(qp_end) v(in_end) v(qn_end)
+save v(xcore.xsel.c1) v(xcore.xsel.c3) v(xcore.xsel.c4) v(xcore.lo90)
+tran 5p 41n
 echo phase: transient done
 wrdata phase_waves.txt v(xcore.xsel.c2) v(di0) v(ip) v(ip_end)
+
+* Lines at the farthest cell for the pulse widths after each sign change (benches/sign_widths.py)
+wrdata phase_lines.txt v(vdd) v(sign_i) v(sign_q) v(ip_end) v(qp_end) v(in_end) v(qn_end)
+wrdata phase_selects.txt v(xcore.lo0) v(xcore.lo90) v(xcore.xsel.c1) v(xcore.xsel.c2) v(xcore.xsel.c3) v(xcore.xsel.c4)
 
 * Take thresholds from the corner's supply
 meas tran supply find v(vdd) at=5n
@@ -109,7 +115,7 @@ if div_start_ns > 3
   quit 1
 end
 
-* Sign lag where I steps from 0 to -17, as in the ssb bench
+* Sign lag at the first change, where I steps from 0 to -17 with Q at 0, as in the ssb bench
 * The select change is carried to the cells by the phase path delay, taken edge by edge.
 let t_select = -1
 meas tran t_select when v(xcore.xsel.c2)=$&mid rise=1 td=5n
