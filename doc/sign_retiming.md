@@ -67,6 +67,37 @@ The flip-flops were run alone with ideal 4.9 GHz clocks (25 ps edges), the data 
 
 At slow the middle latch never settled in time. Its storage node is written through a transmission gate whose PMOS is in series with the driving inverter's PMOS, and it rose to only 0.75 V in the half period. Writing the next latch from a cross pair lost to the pair it wrote, and letting a latch read a node that only a keeper holds flipped that node back with the old charge of the next latch.
 
+## Retiming attempt 3: one pass gate and one gate after the divider edge
+
+This attempt kept the path from the clock edge to the select as short as it could. Each sign bit went through a master-slave flip-flop clocked straight from the divider phases, sign_i by lo0 and lo180 and sign_q a quarter later by lo90 and lo270. The master was a pass gate into a storage node with a long keeper, followed by inverters of 2/4, 6/12 and 6/12 um that gave both polarities, settled before the edge. The slave was two pass gates (NMOS 8 um, PMOS 4 um) that wrote the outputs si, si_n (and sq, sq_n) directly, held by a weak cross pair. Each select was one NOR2 of the flip-flop outputs (series PMOS 24 um each, NMOS 3 um), driving its four multiplexer NAND2 inputs directly, so that a select rises faster than it falls. The master gates were NMOS 9 um and PMOS 1 um, the mirror of the slave gates, so that each divider phase carried 17 um of added gate width. The flip-flops and the decode formed one block placed as the last instance of clock_core. The selector lost its sign inverters and its decode (32 MOS at the head of the block) and took c1 to c4 as ports, so the clock core went from 276 to 296 MOS. The divider's devices kept their places in the netlist, and the multiplexers and the LO buffer moved 32 places earlier, which redraws their mismatch.
+
+The flip-flops were first run alone with ideal phases (30 ps edges) and each select loaded by four NAND2 select inputs and 6 fF, with sign_i changing 160 ps before a lo0 rising edge. The times are from the lo0 mid-swing crossing, on the schematic:
+
+| Figure (flip-flops alone) | typ | slow | fast |
+|---|---|---|---|
+| si rising, si_n falling | 61, 56 ps | 81, 58 ps (one period late) | 38, 31 ps |
+| New select c2 rising | 121 ps | 158 ps (one period late) | 73 ps |
+| Old select c1 falling | 188 ps | 296 ps (one period late) | 125 ps |
+
+On the phase bench (`signoff sim signoff/txdac.toml phase`, schematic, bb_delay 1.158 ns as before):
+
+| Figure (phase bench, schematic) | typ | slow | fast |
+|---|---|---|---|
+| sign_change_width_ps | 104.7 | 272.5 | 103.7 |
+| sign_lag_ps | 224.7 | 1056.3 | 135.2 |
+| data_phase_ps | -13.88 | -13.38 | -1.07 |
+| Sign inputs after lo0 rising | 238 to 254 ps | 173 to 192 ps | 280 to 300 ps |
+| Selects rising, lo0 phase | 93 to 179 deg | 143 to 211 deg | 63 to 74 deg (sign_i), 142 to 147 deg (sign_q) |
+| Selects falling, lo0 phase | 179 to 244 deg | 12 to 307 deg, a period or more late | 122 to 128 deg (sign_i), 189 to 197 deg (sign_q) |
+
+Plots of c1 to c4, the four lines, lo0, the sign inputs and the flip-flop outputs for 1.8 ns after every change, at typical, slow and fast (doc/sign_retime3_typ.png, doc/sign_retime3_slow.png and doc/sign_retime3_fast.png), tell why. The falling flip-flop outputs are clean, 39 degrees after the lo0 edge at typical. The rising ones are not. A rising output passes the slave's 4 um PMOS and its 8 um NMOS, which stops a threshold below the rail, so 100 ps after its mid-swing crossing si stands at 1.03 V of 1.2 V at typical and 0.78 V of 1.08 V at slow, and reaches the rail only after the next edge. The decode's series PMOS reads that step as a partial low on the complement and a partial high on the true output, so the new select rises at 93 to 180 degrees and the old one falls at 180 to 244 degrees, across the boundary of the clean quarter. At change 2 (sign_i falls, sign_q rises) c1 rises and falls again in passing, a short select of the intermediate state. At slow the same weak rising path also makes the master miss the edge: sign_i arrives 186 ps after lo0 rising, 18 ps before the master opens, and the 9 um NMOS with 1 um PMOS does not write a rising level into the storage node within the half period, so si moves one to two LO periods late and change 1 puts c2 up 1.2 ns after the sign input. The sign lag follows, 225 ps at typical and over 1 ns at slow against the 100 ps row.
+
+The fast corner (doc/sign_retime3_fast.png) shows what the topology gives once the rising path works. There the flip-flop outputs reach the rail cleanly at 45 degrees (rising) and 28 degrees (falling), and every new select rises inside its clean quarter, at 63 to 74 degrees after a sign_i change and 142 to 147 degrees after a sign_q change. The old select, pulled down by 3 um NMOS through the heavy select load, falls 30 to 40 degrees after the end of the quarter, so the line keeps both phases for that time and a pulse runs about a quarter period long (103.7 ps). The skew that makes the selects break after they make is thus far too large, even at the fastest corner.
+
+Three causes are clear. First, the one-gate decode puts two 24 um series PMOS on each flip-flop output, about 60 fF, so the slave's pass gate alone takes 56 to 61 ps at typical to move its output, and the NOR2 with that series stack adds another 60 to 130 ps. The path is two stages, but both are heavily loaded, and it comes to 120 to 190 ps at typical against the 70 to 90 ps it needs. Second, balancing the clock load by mirroring the pass gates made both rising paths NMOS-heavy, which halts every rising node a threshold below the rail at slow. Third, the bench places the sign inputs 238 to 254 ps after lo0 rising at typical, so even a fast path would make the sign lag about 160 ps larger than before unless the baseband clock moves. bb_delay was left at 1.158 ns.
+
+The circuit is not in the tree. The next sizing step is a slave written by clocked inverters (C2MOS) rather than pass gates, so that both polarities of each output are driven from the rail with no threshold drop, and a balanced clock load that comes from equal N and P devices in the clocked inverters rather than from mirrored pass gates. The old select must be down within the quarter as well, so the decode's NMOS must pull about as hard as its series PMOS, and the make-before-break margin should come from the flip-flop's outputs falling slightly before they rise rather than from a weak pull-down. A lighter decode (12 um series PMOS) with a stronger flip-flop output stage would keep the load on each flip-flop output near 30 fF. Moving the baseband clock by a quarter LO period (102 ps, which leaves data_phase unchanged) would place the sign inputs about 60 ps before the capturing edge at typical.
+
 ## What remains
 
-The retiming flip-flops, the make-before-break selects, the leaner data_delay replicas and the drawn flip-flops are not in the tree. The next sizing step for the middle latch is a small first inverter after its transmission gate, so that the gate drives a light node, with the slave written only from inverter outputs. If that still does not settle at slow, the half-period delay of sign_q can come from a poly resistor and MIM capacitor, whose delay moves only about 10 % with the passives corner. sign_q could then be captured on the other clock edge, and each flip-flop would stay at 18 MOS. The drawn core would then need a resistor and a capacitor.
+The retiming flip-flops, the make-before-break selects, the leaner data_delay replicas and the drawn flip-flops are not in the tree. Attempt 3 shows that a path of one pass gate and one gate lands inside the quarter at fast once its rising levels are full, so the next step keeps that path but writes the slave from the rail (clocked inverters), sizes the decode's pull-down to finish within the quarter, and moves bb_delay by a quarter LO period so that the sign inputs arrive just ahead of the capturing edge. Attempt 2's fallback, a half-period delay of sign_q from a poly resistor and MIM capacitor, remains open if the two clock phases cannot both be met.
