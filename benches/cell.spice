@@ -155,7 +155,7 @@ RTN outn vcm 40
 set num_threads=1
 save v(ip) v(qp) v(in) v(qn) v(ip_end) v(qp_end) v(in_end) v(qn_end) vdd_cell#branch
 foreach w 8 4 2 1
-  foreach node a_p b_p a_n b_n gate_p gate_n bottom_p bottom_n
+  foreach node gate_p gate_n bottom_p bottom_n
     save v(xw{$w}.{$node})
   end
 end
@@ -200,29 +200,14 @@ let lo_edge_fall_ps = lo_fall * 1e12
 echo lo_edge_rise_ps = $&lo_edge_rise_ps
 echo lo_edge_fall_ps = $&lo_edge_fall_ps
 
-* Chain high times, pre-driver low time and plate edges with single pulses
-* Every node is read in the fourth period of the I-alone window of state 00, where each chain
-* carries a 50% signal and each pre-driver a single pulse. A pulse that starts after that period
-* belongs to a later window, so the single pulse is reported as missing instead.
+* Power-inverter input low time and plate edges with single pulses
+* The cell in the array forms its pulses at the input, so it has no carrier and select chains whose
+* high times could be printed. Every node is read in the fourth period of the I-alone window of state
+* 00, where each power inverter sees a single pulse. A pulse that starts after that period belongs to
+* a later window, so the single pulse is reported as missing instead.
 let open = (2 + 3) * period
 let close = open + period
 foreach w 8 4 2 1
-  foreach node a_p b_p a_n b_n
-    let t_rise = -1
-    let t_fall = -1
-    meas tran t_rise when v(xw{$w}.{$node})=$&vhalf rise=1 from=$&open
-    if t_rise < 0
-      echo "cell: no rising edge on $node of weight $w"
-      quit 1
-    end
-    meas tran t_fall when v(xw{$w}.{$node})=$&vhalf fall=1 from=$&t_rise
-    if t_fall < 0
-      echo "cell: no falling edge on $node of weight $w"
-      quit 1
-    end
-    let high_ps = (t_fall - t_rise) * 1e12
-    echo high_{$node}_w{$w}_ps = $&high_ps
-  end
   let t_rise = -1
   let t_fall = -1
   meas tran t_fall when v(xw{$w}.gate_p)=$&vhalf fall=1 from=$&open

@@ -87,7 +87,10 @@ def core_devices():
         for device in block["lines"]:
             model = next((word for word in device if word in MOS_MODELS), None)
             if model is None:
-                continue
+                # Wire loads carry no device voltage; any other part would go unmeasured, so stop
+                if any(word in TWO_TERMINAL for word in device):
+                    continue
+                sys.exit(f"core_devices: {device[0]} in {block['file']} is neither a MOS nor a wire load")
             if device.index(model) != 5:
                 sys.exit(f"core_devices: cannot read terminals of {device[0]} in {block['file']}")
             nets = [block_map.get(net, f"{CORE_INSTANCE}.{instance}.{net}") for net in device[1:5]]

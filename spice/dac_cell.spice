@@ -1,120 +1,81 @@
 * DAC cell
 
-* Data enables
-.subckt cell_enable vdd vss d_i d_q data_i_n data_q_n idle
-XNI data_i_n d_i vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ static, drives about 12u of enable gates
-XPI data_i_n d_i vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
-XNQ data_q_n d_q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XPQ data_q_n d_q vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
-XNA idle d_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNB idle d_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPA stack d_i vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.24p ps=3.08u pd=1.6u
-XPB idle d_q stack vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.24p ad=0.41p ps=1.6u pd=3.08u
-.ends cell_enable
+* Symmetric NAND3, three cyclic stack orders
+.subckt cell_nand3 vdd vss a b c y pwidth=1.1u
+* three parallel stacks so each input sits once at every stack position
+XMA1 y a s1a vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.14p ad=0.24p ps=1.8u pd=2.08u $ 0.7u per stack keeps each LO line near 0.11 pF
+XMB1 s1a b s1b vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.14p ad=0.14p ps=1.8u pd=1.8u
+XMC1 s1b c vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.14p ps=2.08u pd=1.8u
+XMB2 y b s2a vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.14p ad=0.24p ps=1.8u pd=2.08u
+XMC2 s2a c s2b vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.14p ad=0.14p ps=1.8u pd=1.8u
+XMA2 s2b a vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.14p ps=2.08u pd=1.8u
+XMC3 y c s3a vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.14p ad=0.24p ps=1.8u pd=2.08u
+XMA3 s3a a s3b vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.14p ad=0.14p ps=1.8u pd=1.8u
+XMB3 s3b b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.24p ad=0.14p ps=2.08u pd=1.8u
+XPA y a vdd vdd sg13_lv_pmos w={pwidth} l=0.13u ng=1 as={pwidth*0.34u} ad={pwidth*0.34u} ps={2*pwidth+0.68u} pd={2*pwidth+0.68u} $ sized with the stacks for equal rise and fall
+XPB y b vdd vdd sg13_lv_pmos w={pwidth} l=0.13u ng=1 as={pwidth*0.34u} ad={pwidth*0.34u} ps={2*pwidth+0.68u} pd={2*pwidth+0.68u}
+XPC y c vdd vdd sg13_lv_pmos w={pwidth} l=0.13u ng=1 as={pwidth*0.34u} ad={pwidth*0.34u} ps={2*pwidth+0.68u} pd={2*pwidth+0.68u}
+.ends cell_nand3
 
-* Head, OAI22
-* y = NOT((top + top_enable) . (bottom + bottom_enable)). Each pull-up branch is a line PMOS
-* above its own enable PMOS, so a disabled branch leaves only a floating node on the output.
-.subckt cell_oai22 vdd vss top top_enable bottom bottom_enable y wnl=1u wpl=2.2u wne=1.5u wpe=4.4u
-XNT y top mid vss sg13_lv_nmos w={wnl} l=0.13u ng=1 as={0.34u*wnl} ad={0.34u*wnl} ps={2*wnl+0.68u} pd={2*wnl+0.68u}
-XNTE y top_enable mid vss sg13_lv_nmos w={wne} l=0.13u ng=1 as={0.34u*wne} ad={0.34u*wne} ps={2*wne+0.68u} pd={2*wne+0.68u}
-XNB mid bottom vss vss sg13_lv_nmos w={wnl} l=0.13u ng=1 as={0.34u*wnl} ad={0.34u*wnl} ps={2*wnl+0.68u} pd={2*wnl+0.68u}
-XNBE mid bottom_enable vss vss sg13_lv_nmos w={wne} l=0.13u ng=1 as={0.34u*wne} ad={0.34u*wne} ps={2*wne+0.68u} pd={2*wne+0.68u}
-XPT y top enabled_top vdd sg13_lv_pmos w={wpl} l=0.13u ng=1 as={0.34u*wpl} ad={0.34u*wpl} ps={2*wpl+0.68u} pd={2*wpl+0.68u}
-XPTE enabled_top top_enable vdd vdd sg13_lv_pmos w={wpe} l=0.13u ng=1 as={0.34u*wpe} ad={0.34u*wpe} ps={2*wpe+0.68u} pd={2*wpe+0.68u}
-XPB y bottom enabled_bottom vdd sg13_lv_pmos w={wpl} l=0.13u ng=1 as={0.34u*wpl} ad={0.34u*wpl} ps={2*wpl+0.68u} pd={2*wpl+0.68u}
-XPBE enabled_bottom bottom_enable vdd vdd sg13_lv_pmos w={wpe} l=0.13u ng=1 as={0.34u*wpe} ad={0.34u*wpe} ps={2*wpe+0.68u} pd={2*wpe+0.68u}
-.ends cell_oai22
+* Symmetric NAND2, both stack orders
+.subckt cell_nand2 vdd vss a b y
+XMA1 y a s1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.17p ps=1.4u pd=1.68u $ small input keeps the NAND3 edges fast
+XMB1 s1 b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1p ps=1.68u pd=1.4u
+XMB2 y b s2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.1p ad=0.17p ps=1.4u pd=1.68u
+XMA2 s2 a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1p ps=1.68u pd=1.4u
+XPA y a vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+XPB y b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
+.ends cell_nand2
 
-* Carrier head, OAI22 with its bottom branch held
-* y = NOT((line + idle) . (held + 1)). The held branch's enable NMOS is tied on and its enable
-* PMOS left out, so with one bit on the head is the same stack as an enabled select head. The
-* held line's NMOS and PMOS stay as gate loads, so every LO line sees two head inputs.
-.subckt cell_carrier vdd vss line held idle y wnl=1u wpl=2.2u wne=1.5u wpe=4.4u
-XNT y line mid vss sg13_lv_nmos w={wnl} l=0.13u ng=1 as={0.34u*wnl} ad={0.34u*wnl} ps={2*wnl+0.68u} pd={2*wnl+0.68u}
-XNTE y idle mid vss sg13_lv_nmos w={wne} l=0.13u ng=1 as={0.34u*wne} ad={0.34u*wne} ps={2*wne+0.68u} pd={2*wne+0.68u}
-XNB mid held vss vss sg13_lv_nmos w={wnl} l=0.13u ng=1 as={0.34u*wnl} ad={0.34u*wnl} ps={2*wnl+0.68u} pd={2*wnl+0.68u}
-XNBE mid vdd vss vss sg13_lv_nmos w={wne} l=0.13u ng=1 as={0.34u*wne} ad={0.34u*wne} ps={2*wne+0.68u} pd={2*wne+0.68u}
-XPT y line enabled_top vdd sg13_lv_pmos w={wpl} l=0.13u ng=1 as={0.34u*wpl} ad={0.34u*wpl} ps={2*wpl+0.68u} pd={2*wpl+0.68u}
-XPTE enabled_top idle vdd vdd sg13_lv_pmos w={wpe} l=0.13u ng=1 as={0.34u*wpe} ad={0.34u*wpe} ps={2*wpe+0.68u} pd={2*wpe+0.68u}
-XPB y held enabled_bottom vdd sg13_lv_pmos w={wpl} l=0.13u ng=1 as={0.34u*wpl} ad={0.34u*wpl} ps={2*wpl+0.68u} pd={2*wpl+0.68u}
-.ends cell_carrier
-
-* Inverter, one or more fingers
+* Inverter scaled by weight, one finger per weight unit
 .subckt cell_inv vdd vss a y wn=0.3u wp=0.7u fingers=1
 XMN y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={fingers} as={0.17u*wn*(1+1/fingers)} ad={0.17u*wn*(1+1/fingers)} ps={(wn+0.34u*fingers)*(1+1/fingers)} pd={(wn+0.34u*fingers)*(1+1/fingers)}
 XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.17u*wp*(1+1/fingers)} ad={0.17u*wp*(1+1/fingers)} ps={(wp+0.34u*fingers)*(1+1/fingers)} pd={(wp+0.34u*fingers)*(1+1/fingers)}
 .ends cell_inv
 
-* Gate-only load of the given width
-.subckt cell_pad vdd a w=1u
-XMP vdd a vdd vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={0.34u*w} ad={0.34u*w} ps={2*w+0.68u} pd={2*w+0.68u}
-.ends cell_pad
-
-* Pre-driver, NAND2
-* The P side puts a next to the output and the N side b, so the stack position of the two
-* chains averages out of the differential output.
-.subckt cell_predrive vdd vss top bottom y wn=2u wp=3u fingers=1
-XNT y top s vss sg13_lv_nmos w={wn} l=0.13u ng={fingers} as={0.2u*wn} ad={0.34u*wn} ps={2*wn+0.4u*fingers} pd={2*wn+0.68u*fingers}
-XNB s bottom vss vss sg13_lv_nmos w={wn} l=0.13u ng={fingers} as={0.34u*wn} ad={0.2u*wn} ps={2*wn+0.68u*fingers} pd={2*wn+0.4u*fingers}
-XPT y top vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.34u*wp} ad={0.34u*wp} ps={2*wp+0.68u*fingers} pd={2*wp+0.68u*fingers}
-XPB y bottom vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.34u*wp} ad={0.34u*wp} ps={2*wp+0.68u*fingers} pd={2*wp+0.68u*fingers}
-.ends cell_predrive
+* Gate load that tops up a small second driver to nine units
+.subckt cell_dummy vdd vss a units=1
+XMN vss a vss vss sg13_lv_nmos w={units*0.15u} l=0.13u ng=1 as={units*0.05p} ad={units*0.05p} ps={units*0.3u+0.68u} pd={units*0.3u+0.68u}
+XMP vdd a vdd vdd sg13_lv_pmos w={units*0.3u} l=0.13u ng=1 as={units*0.1p} ad={units*0.1p} ps={units*0.6u+0.68u} pd={units*0.6u+0.68u}
+.ends cell_dummy
 
 .subckt dac_cell vdd vss d_i d_q ip qp in qn outp outn weight=1
 
-* Sizes per unit
-* A head line input is 1u NMOS and 2.2u PMOS, so each LO line carries 6.4u of gate a cell. The
-* enable devices are 1.5 and 2 times as wide, so the series stack costs little. The first stage
-* and the second stage each drive about three times their input, and the PMOS pads give the
-* small cells' first stages the load that the missing second-stage units would, heavier low
-* than high. The pre-driver's NMOS is 1.75 times its PMOS, which stretches the low output
-* pulse by the delay of its weaker pull-up. That stretch keeps single pulses alive at the slow
-* corner and widens them at typical. The power NMOS (1.6u a unit) has the first cell's
-* on-resistance, which meets peak power at slow, and the PMOS is 3.14 times as wide, which
-* the kit's on-resistance ratios of 2.79 to 3.49 turn into pull-up and pull-down within about
-* 11% of each other at every corner.
-.param wnl=1u wpl=2.2u wne=1.5u wpe=4.4u
-.param wn1=1.2u wp1=2.9u wn2=0.5u wp2=1.2u wpad=1.2u wnd=2.8u wpd=1.6u wnp=1.6u wpp=5u
+* The weight-1 chain is sized as weight 1.5, because its minimum-width devices were 20 ps slow.
+.param chain={max(weight,1.5)}
 
-* Enables
-XEN vdd vss d_i d_q data_i_n data_q_n idle cell_enable
+* 25% pulses
+XIP vdd vss d_i ip qn i_p_n cell_nand3
+XQP vdd vss d_q qp ip q_p_n cell_nand3
+XIN vdd vss d_i in qp i_n_n cell_nand3
+XQN vdd vss d_q qn in q_n_n cell_nand3
 
-* Heads on the complement lines
-* With one bit on, each head is a toggling line device in series with one enabled device in
-* each network. The P side has its I branch next to the output and the N side next to vss,
-* and both carrier heads toggle next to the output, so the stack position splits evenly
-* between the I and Q states.
-XCAP vdd vss in ip idle head_ap cell_carrier wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
-XCAN vdd vss ip in idle head_an cell_carrier wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
-XSEP vdd vss qp data_i_n qn data_q_n head_bp cell_oai22 wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
-XSEN vdd vss qp data_q_n qn data_i_n head_bn cell_oai22 wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
+* Interleave I and Q
+XSP vdd vss i_p_n q_p_n drive_p cell_nand2
+XSN vdd vss i_n_n q_n_n drive_n cell_nand2
 
-* Chains, first stage fixed
-XA1P vdd vss head_ap a1_p cell_inv wn={wn1} wp={wp1}
-XB1P vdd vss head_bp b1_p cell_inv wn={wn1} wp={wp1}
-XA1N vdd vss head_an a1_n cell_inv wn={wn1} wp={wp1}
-XB1N vdd vss head_bn b1_n cell_inv wn={wn1} wp={wp1}
-
-* Pads give every first stage eight and a half second-stage units of load.
-XPAP vdd a1_p cell_pad w={wpad*(8.5-weight)}
-XPBP vdd b1_p cell_pad w={wpad*(8.5-weight)}
-XPAN vdd a1_n cell_pad w={wpad*(8.5-weight)}
-XPBN vdd b1_n cell_pad w={wpad*(8.5-weight)}
-
-* Chains, second stage by weight
-XA2P vdd vss a1_p a_p cell_inv wn={wn2*weight} wp={wp2*weight} fingers={weight}
-XB2P vdd vss b1_p b_p cell_inv wn={wn2*weight} wp={wp2*weight} fingers={weight}
-XA2N vdd vss a1_n a_n cell_inv wn={wn2*weight} wp={wp2*weight} fingers={weight}
-XB2N vdd vss b1_n b_n cell_inv wn={wn2*weight} wp={wp2*weight} fingers={weight}
-
-* Pre-drivers
-XDP vdd vss a_p b_p gate_p cell_predrive wn={wnd*weight} wp={wpd*weight} fingers={weight}
-XDN vdd vss b_n a_n gate_n cell_predrive wn={wnd*weight} wp={wpd*weight} fingers={weight}
+* Driver chains, taper about 1.9
+* The first driver has one size in every cell and sees nine second-driver units through a dummy,
+* so cells of every weight share one delay. Five stages keep every edge near 40 ps, which a
+* 102 ps pulse needs to pass without shrinking.
+XP1 vdd vss drive_p p1 cell_inv wn=0.5u wp=1.2u
+XDP vdd vss p1 cell_dummy units={9-chain}
+XP2 vdd vss p1 p2 cell_inv wn={0.15u*chain} wp={0.315u*chain} fingers={weight}
+XP3 vdd vss p2 p3 cell_inv wn={0.255u*chain} wp={0.6u*chain} fingers={weight}
+XP4 vdd vss p3 p4 cell_inv wn={0.465u*chain} wp={1.16u*chain} fingers={weight}
+XP5 vdd vss p4 gate_p cell_inv wn={0.92u*chain} wp={2.18u*chain} fingers={weight}
+XN1 vdd vss drive_n n1 cell_inv wn=0.5u wp=1.2u
+XDN vdd vss n1 cell_dummy units={9-chain}
+XN2 vdd vss n1 n2 cell_inv wn={0.15u*chain} wp={0.315u*chain} fingers={weight}
+XN3 vdd vss n2 n3 cell_inv wn={0.255u*chain} wp={0.6u*chain} fingers={weight}
+XN4 vdd vss n3 n4 cell_inv wn={0.465u*chain} wp={1.16u*chain} fingers={weight}
+XN5 vdd vss n4 gate_n cell_inv wn={0.92u*chain} wp={2.18u*chain} fingers={weight}
 
 * Power inverters
-XPWP vdd vss gate_p bottom_p cell_inv wn={wnp*weight} wp={wpp*weight} fingers={2*weight}
-XPWN vdd vss gate_n bottom_n cell_inv wn={wnp*weight} wp={wpp*weight} fingers={2*weight}
+* About 460 ohm per unit, 7 ohm for the 63 units of one side at typical. The smaller switch
+* trades 0.6 dB of output power for lower driver power and top-plate swing.
+XPWP vdd vss gate_p bottom_p cell_inv wn={1.6u*weight} wp={5.43u*weight} fingers={2*weight}
+XPWN vdd vss gate_n bottom_n cell_inv wn={1.6u*weight} wp={5.43u*weight} fingers={2*weight}
 
 * Coupling capacitors, top plate at the summing node
 * Width keeps area plus edge capacitance exactly proportional to weight at a fixed 4.1u length.
