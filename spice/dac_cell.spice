@@ -1,15 +1,11 @@
 * DAC cell
 
 * Data enables
-.subckt cell_enable vdd vss d_i d_q data_i_n data_q_n idle
+.subckt cell_enable vdd vss d_i d_q data_i_n data_q_n
 XNI data_i_n d_i vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ static, drives about 12u of enable gates
 XPI data_i_n d_i vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
 XNQ data_q_n d_q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
 XPQ data_q_n d_q vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u
-XNA idle d_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNB idle d_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPA stack d_i vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.24p ps=3.08u pd=1.6u
-XPB idle d_q stack vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.24p ad=0.41p ps=1.6u pd=3.08u
 .ends cell_enable
 
 * Head, OAI22
@@ -26,17 +22,19 @@ XPB y bottom enabled_bottom vdd sg13_lv_pmos w={wpl} l=0.13u ng=1 as={0.34u*wpl}
 XPBE enabled_bottom bottom_enable vdd vdd sg13_lv_pmos w={wpe} l=0.13u ng=1 as={0.34u*wpe} ad={0.34u*wpe} ps={2*wpe+0.68u} pd={2*wpe+0.68u}
 .ends cell_oai22
 
-* Carrier head, OAI22 with its bottom branch held
-* y = NOT((line + idle) . (held + 1)). The held branch's enable NMOS is tied on and its enable
-* PMOS left out, so with one bit on the head is the same stack as an enabled select head. The
-* held line's NMOS and PMOS stay as gate loads, so every LO line sees two head inputs.
-.subckt cell_carrier vdd vss line held idle y wnl=1u wpl=2.2u wne=1.5u wpe=4.4u
+* Carrier head, OAI22 with its enables tied
+* y = NOT((line + 0) . (held + 1)). The top branch is enabled for good and the held branch's
+* enable NMOS is tied on, its enable PMOS left out, so the head is the same stack as a select
+* head with one bit on. It toggles in idle cells too, because gating it with NOR(d_i, d_q)
+* would cost the 4 MOS that the symmetric pre-driver needs. The held line's NMOS and PMOS stay
+* as gate loads, so every LO line sees two head inputs.
+.subckt cell_carrier vdd vss line held y wnl=1u wpl=2.2u wne=1.5u wpe=4.4u
 XNT y line mid vss sg13_lv_nmos w={wnl} l=0.13u ng=1 as={0.34u*wnl} ad={0.34u*wnl} ps={2*wnl+0.68u} pd={2*wnl+0.68u}
-XNTE y idle mid vss sg13_lv_nmos w={wne} l=0.13u ng=1 as={0.34u*wne} ad={0.34u*wne} ps={2*wne+0.68u} pd={2*wne+0.68u}
+XNTE y vss mid vss sg13_lv_nmos w={wne} l=0.13u ng=1 as={0.34u*wne} ad={0.34u*wne} ps={2*wne+0.68u} pd={2*wne+0.68u} $ off, loads the output as the select head's enable NMOS does
 XNB mid held vss vss sg13_lv_nmos w={wnl} l=0.13u ng=1 as={0.34u*wnl} ad={0.34u*wnl} ps={2*wnl+0.68u} pd={2*wnl+0.68u}
 XNBE mid vdd vss vss sg13_lv_nmos w={wne} l=0.13u ng=1 as={0.34u*wne} ad={0.34u*wne} ps={2*wne+0.68u} pd={2*wne+0.68u}
 XPT y line enabled_top vdd sg13_lv_pmos w={wpl} l=0.13u ng=1 as={0.34u*wpl} ad={0.34u*wpl} ps={2*wpl+0.68u} pd={2*wpl+0.68u}
-XPTE enabled_top idle vdd vdd sg13_lv_pmos w={wpe} l=0.13u ng=1 as={0.34u*wpe} ad={0.34u*wpe} ps={2*wpe+0.68u} pd={2*wpe+0.68u}
+XPTE enabled_top vss vdd vdd sg13_lv_pmos w={wpe} l=0.13u ng=1 as={0.34u*wpe} ad={0.34u*wpe} ps={2*wpe+0.68u} pd={2*wpe+0.68u}
 XPB y held enabled_bottom vdd sg13_lv_pmos w={wpl} l=0.13u ng=1 as={0.34u*wpl} ad={0.34u*wpl} ps={2*wpl+0.68u} pd={2*wpl+0.68u}
 .ends cell_carrier
 
@@ -51,12 +49,15 @@ XMP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.17u*wp*(1+1/finge
 XMP vdd a vdd vdd sg13_lv_pmos w={w} l=0.13u ng=1 as={0.34u*w} ad={0.34u*w} ps={2*w+0.68u} pd={2*w+0.68u}
 .ends cell_pad
 
-* Pre-driver, NAND2
-* The P side puts a next to the output and the N side b, so the stack position of the two
-* chains averages out of the differential output.
+* Pre-driver, symmetric NAND2
+* Two half-width stacks in opposite orders, so that the input that starts a pulse is on top
+* in half of the pull-down. A single stack loses the pulse at slow whenever the late input is
+* at the bottom, because the middle node has charged toward vdd and discharges with the output.
 .subckt cell_predrive vdd vss top bottom y wn=2u wp=3u fingers=1
-XNT y top s vss sg13_lv_nmos w={wn} l=0.13u ng={fingers} as={0.2u*wn} ad={0.34u*wn} ps={2*wn+0.4u*fingers} pd={2*wn+0.68u*fingers}
-XNB s bottom vss vss sg13_lv_nmos w={wn} l=0.13u ng={fingers} as={0.34u*wn} ad={0.2u*wn} ps={2*wn+0.68u*fingers} pd={2*wn+0.4u*fingers}
+XNT y top s vss sg13_lv_nmos w={wn/2} l=0.13u ng={fingers} as={0.1u*wn} ad={0.17u*wn} ps={wn+0.4u*fingers} pd={wn+0.68u*fingers}
+XNB s bottom vss vss sg13_lv_nmos w={wn/2} l=0.13u ng={fingers} as={0.17u*wn} ad={0.1u*wn} ps={wn+0.68u*fingers} pd={wn+0.4u*fingers}
+XNT2 y bottom s2 vss sg13_lv_nmos w={wn/2} l=0.13u ng={fingers} as={0.1u*wn} ad={0.17u*wn} ps={wn+0.4u*fingers} pd={wn+0.68u*fingers}
+XNB2 s2 top vss vss sg13_lv_nmos w={wn/2} l=0.13u ng={fingers} as={0.17u*wn} ad={0.1u*wn} ps={wn+0.68u*fingers} pd={wn+0.4u*fingers}
 XPT y top vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.34u*wp} ad={0.34u*wp} ps={2*wp+0.68u*fingers} pd={2*wp+0.68u*fingers}
 XPB y bottom vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.34u*wp} ad={0.34u*wp} ps={2*wp+0.68u*fingers} pd={2*wp+0.68u*fingers}
 .ends cell_predrive
@@ -78,15 +79,15 @@ XPB y bottom vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={fingers} as={0.34u*wp} ad={
 .param wn1=1.2u wp1=2.9u wn2=0.5u wp2=1.2u wpad=1.2u wnd=2.8u wpd=1.6u wnp=1.6u wpp=5u
 
 * Enables
-XEN vdd vss d_i d_q data_i_n data_q_n idle cell_enable
+XEN vdd vss d_i d_q data_i_n data_q_n cell_enable
 
 * Heads on the complement lines
 * With one bit on, each head is a toggling line device in series with one enabled device in
 * each network. The P side has its I branch next to the output and the N side next to vss,
 * and both carrier heads toggle next to the output, so the stack position splits evenly
 * between the I and Q states.
-XCAP vdd vss in ip idle head_ap cell_carrier wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
-XCAN vdd vss ip in idle head_an cell_carrier wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
+XCAP vdd vss in ip head_ap cell_carrier wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
+XCAN vdd vss ip in head_an cell_carrier wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
 XSEP vdd vss qp data_i_n qn data_q_n head_bp cell_oai22 wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
 XSEN vdd vss qp data_q_n qn data_i_n head_bn cell_oai22 wnl={wnl} wpl={wpl} wne={wne} wpe={wpe}
 

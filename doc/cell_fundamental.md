@@ -8,23 +8,23 @@ The cell in spice/dac_cell.spice spends 70 MOS, counted by a script that flatten
 
 | Part | MOS | How it is built |
 |---|---|---|
-| Data enables | 8 | Inverters of d_i and d_q, and NOR2(d_i, d_q) as idle |
-| Carrier heads, one a side | 14 | OAI22 NOT((line + idle) . (held + 1)) on the complement lines. The held branch's enable NMOS is tied on and its enable PMOS is left out |
+| Data enables | 4 | Inverters of d_i and d_q |
+| Carrier heads, one a side | 14 | OAI22 NOT((line + 0) . (held + 1)) on the complement lines. The top branch's enables are tied on, the held branch's enable NMOS is tied on and its enable PMOS is left out |
 | Select heads, one a side | 16 | OAI22 NOT((qp + data_i_n) . (qn + data_q_n)) on the P side, with the branches swapped on the N side |
 | Chains | 16 | Two inverters each, the first fixed (1.2 / 2.9 um), the second 0.5 / 1.2 um a unit |
 | Pads | 4 | One gate-only PMOS per first stage, 1.2 um for each missing second-stage unit |
-| Pre-drivers | 8 | NAND2 of 2.8 um NMOS and 1.6 um PMOS a unit, a on top on the P side and b on top on the N side |
+| Pre-drivers | 12 | Symmetric NAND2, two half-width stacks in opposite orders, 2.8 um NMOS and 1.6 um PMOS a unit |
 | Power inverters | 4 | NMOS 1.6 um and PMOS 5.0 um a unit |
 
-The carrier head and the select head are the same circuit. With one bit on, each is a toggling line device in series with one enabled device in both networks: in the carrier head the line NMOS sits above the held branch's enable NMOS, and the line PMOS above the idle PMOS. The two heads therefore have nearly the same edges. In attempt 12 at slow, weight 8, state 00 with I on, head_ap rises 58 ps after in falls and head_bp 60 ps after qp falls, and they fall 61 and 56 ps after the lines rise. At the slow corner the a and b chains are high for 206 and 211 ps at weight 8 (average over the sign states, I on), against 177 and 203 ps in the cell before. With both bits on the select head's output is held high, because its two lines are complementary, and the merged pulse comes from a alone.
+The carrier head and the select head are the same circuit. With one bit on, each is a toggling line device in series with one enabled device in both networks: in the carrier head the line NMOS sits above the held branch's enable NMOS, and the line PMOS above its tied-on enable PMOS. The two heads therefore have nearly the same edges. In attempt 12 at slow, weight 8, state 00 with I on, head_ap rises 58 ps after in falls and head_bp 60 ps after qp falls, and they fall 61 and 56 ps after the lines rise. On the short deck at slow the a and b chains of the P side are high for 209 and 206 ps at weight 8 (average over the sign states, I on), against 177 and 203 ps in the cell before. With both bits on the select head's output is held high, because its two lines are complementary, and the merged pulse comes from a alone.
 
 The stack position of the toggling line device cannot be the same in both single-bit states, because the select head's I branch and Q branch sit at different heights. Both carrier heads toggle next to the output, the P select head has its I branch there and the N select head its Q branch, so in each single-bit state one side is matched and the other toggles one position lower.
 
 Each LO line sees 6.4 um of gate a cell (two head inputs of 1.0 um NMOS and 2.2 um PMOS). The carrier lines feed one toggling and one held input, and the select lines two inputs, of which one is enabled with one bit on. In every single-bit state each line therefore drives one enabled and one disabled head input. With both bits on the select lines drive two enabled inputs and the carrier lines one.
 
-The pads are PMOS because a PMOS gate, like the second-stage inverter whose PMOS is 2.4 times its NMOS, loads its node more when low than when high. With NMOS pads (attempt 9) the weight-1 cell's first stage fell 20 ps later than the weight-8 cell's at slow, and the delay spread was 28.8 ps. With PMOS pads it is 13.3 ps.
+The pads are PMOS because a PMOS gate, like the second-stage inverter whose PMOS is 2.4 times its NMOS, loads its node more when low than when high. With NMOS pads (attempt 9) the weight-1 cell's first stage fell 20 ps later than the weight-8 cell's at slow, and the delay spread was 28.8 ps. With PMOS pads it is 8.8 ps in the cell of attempt 18.
 
-Two limits follow from the 70 MOS budget. The symmetric NAND2 pre-driver needs 4 MOS more, so the pre-driver keeps one stack order a side. The carrier head's held branch has no enable PMOS, so the floating node under its held PMOS has one drain less than the select head's.
+The carrier head is not gated by the data, so it toggles in idle cells as well. Gating it with idle = NOR(d_i, d_q), as attempts 8 to 17 did, costs the 4 MOS that the symmetric pre-driver needs, and the pre-driver matters more (attempt 18 below). The supply at (63, 0) and at full code does not change, because every cell is enabled there, but an idle cell now draws its carrier chains' power. In an idle cell the pre-driver's b input is held low, so its output stays high and the plate stays still. The LO lines see a different load in idle cells: a carrier line then drives one enabled head input and a select line none, against one each with one bit on and one against two with both bits on, so the line load moves with the code in both directions. The quad bench with the array's load and the codes bench show whether that costs image or C-IMD3, and neither was run on this cell. The carrier head's held branch has no enable PMOS, so the floating node under its held PMOS has one drain less than the select head's.
 
 ## Power budget from the cell's rules
 
@@ -61,20 +61,24 @@ The attempts below are on the matched-head structure, on the same short deck. C-
 | 15 | Larger chains, pre-driver PMOS 0.8 times its NMOS | 2.0 / 5.0 | 0.8 / 1.9 | 3.0 / 2.4 | 1.6 / 5.0 | -22.5 / -17.9 / not run | 0.88 / 0.88 | 0.49 / 0.46 | 7.9 / 12.4 | 39.2 / 32.0 mW |
 | 16 | Attempt 12 with the pre-driver PMOS at 2.4 um | 1.4 / 3.4 | 0.5 / 1.2 | 3.0 / 2.4 | 1.6 / 5.0 | -22.3 / -20.4 / not run | 0.89 / 0.88 | 0.51 / 0.47 | 9.4 / 12.4 | 35.8 / 30.2 mW |
 | 17 | Smaller first stage and pre-driver | 1.2 / 2.9 | 0.5 / 1.2 | 2.8 / 1.6 | 1.6 / 5.0 | -18.6 / -27.5 / not run | 1.00 / 1.02 | 0.76 / 0.89 | 9.1 / 13.3 | 33.8 / 28.5 mW |
+| 18 | Symmetric NAND2 pre-driver, carrier head not gated by idle, enable NOR2 removed | 1.2 / 2.9 | 0.5 / 1.2 | 2.8 / 1.6 | 1.6 / 5.0 | -18.7 / -24.7 / -21.3 | 0.98 / 1.00 | 0.68 / 0.65 | 9.0 / 8.8 | 33.6 / 28.5 mW |
+| 19 | Attempt 18 with the pre-driver PMOS at 2.2 um | 1.2 / 2.9 | 0.5 / 1.2 | 2.8 / 2.2 | 1.6 / 5.0 | not run / -10.5 / not run | not run | 0.31 / 0.23 | not run / 10.9 | not run |
 
-Attempt 17 is the cell in spice/dac_cell.spice. Its I-to-Q skew on the short deck is 0.74, 0.81, 0.89 and 1.04 ps at typical and -6.5, -6.9, -7.5 and -8.4 ps at slow for weights 8, 4, 2 and 1, and its image is -42.1 dBc at typical and -31.8 dBc at slow. On the cell bench (benches/cell.spice through signoff, schematic) it reads:
+Attempt 18 is the cell in spice/dac_cell.spice. On the short deck its I-to-Q skew is 0.08 to 0.11 ps at typical, -0.16 to -0.27 ps at slow and 0.51 to 0.85 ps at fast over the four weights, and its image is -69.5, -52.2 and -48.7 dBc. Attempt 17, with the single-stack pre-driver and the idle NOR2, read a skew of 0.74 to 1.04 ps at typical and -6.5 to -8.4 ps at slow, and an image of -42.1 and -31.8 dBc.
 
-| Figure | Typical | Slow |
+On the cell bench (benches/cell.spice through signoff, schematic) the two read:
+
+| Figure | Attempt 18, typical / slow / fast | Attempt 17, typical / slow / fast |
 |---|---|---|
-| cell_cimd3_est | -18.5 dBc | -25.6 dBc |
-| Image of the array model | -42.1 dBc | -32.2 dBc |
-| cell_iq_skew, worst cell | 1.01 ps | 8.50 ps (weight 1) |
-| cell_delay_spread | 10.8 ps | 9.4 ps |
-| High time of a_p and b_p, weight 8 | 202.8 and 211.3 ps | 184.3 and 217.3 ps |
-| Array supply with I only / both on | 37.8 / 30.5 mW | 21.2 / 20.2 mW |
-| device_vmax_cell | 1.487 V | 1.369 V |
+| cell_cimd3_est | -18.6 / -24.4 / -21.3 dBc | -18.5 / -25.6 / -21.0 dBc |
+| Image of the array model | -101.4 / -42.0 / -124.0 dBc | -42.1 / -32.2 / -59.1 dBc |
+| cell_iq_skew, worst cell | 0.001 / 1.59 / 0.0001 ps | 1.01 / 8.50 / 0.07 ps |
+| cell_delay_spread | 10.9 / 10.1 / 7.1 ps | 10.8 / 9.4 / 7.1 ps |
+| High time of a_p and b_p, weight 8 | 206.0 and 212.5 / 196.8 and 218.6 / 208.3 and 206.6 ps | 202.8 and 211.3 / 184.3 and 217.3 / 208.6 and 208.4 ps |
+| Array supply with I only / both on | 37.7 and 30.6 / 20.8 and 20.3 / 46.8 and 37.1 mW | 37.8 and 30.5 / 21.2 and 20.2 / 46.8 and 37.1 mW |
+| device_vmax_cell | 1.435 / 1.353 / 1.590 V | 1.487 / 1.369 / 1.596 V |
 
-The cell bench drives the lines with the quad bench's edges (40 ps at slow), and there the P side's a chain is high 33 ps less than its b chain at slow, which the short deck with 30 ps edges did not show. Its supply with I only at typical is 37.8 mW, over the 34 mW limit, against 33.8 mW on the short deck. The largest terminal-pair voltage is across the idle NOR2's upper PMOS (between idle and the node above it) in both runs. Widening the NOR2's NMOS to 1.5 um left it at 1.368 V at slow, so the overshoot is not idle being pulled below vss through a weak NMOS, and its cause was not found. The bench was not run at fast.
+The cell bench drives the lines from sources with the quad bench's edges (its lines read 40 and 36 ps at slow), and there the P side's a chain is high about 22 ps less than its b chain at slow, which the short deck did not show. Its supply with I only at typical is 37.7 mW, over the 34 mW limit, against 33.6 mW on the short deck. The largest terminal-pair voltage of attempt 17 is across the idle NOR2's upper PMOS (between idle and the node above it). Widening the NOR2's NMOS to 1.5 um left it at 1.368 V at slow, so it is not idle pulled below vss through a weak NMOS, and its cause was not found. Attempt 18 has no NOR2, and its largest is from the pre-driver's output to the middle node of one of its stacks (weight 1), which was not traced either.
 
 ## Failures and their causes
 
@@ -88,7 +92,7 @@ The cell bench drives the lines with the quad bench's edges (40 ps at slow), and
 
 **Carrier head too weak to pull down (attempt 7).** A narrower shared series NMOS held a_p high for 240 ps at typical and stuck it high at slow. The carrier duty is very sensitive to that device, so the cell keeps 1 um.
 
-**Pre-driver stack order at slow (attempts 8 to 17).** The input that arrives last starts the pulse, and which input that is depends on the state: b with I on and a with Q on. When it sits at the bottom of the NAND2 stack, the stack's middle node has charged toward vdd through the upper device and must be discharged with the output. Plots of attempt 17 at slow, sign state 00, show it at both weights. With I on, gate_p falls only to about 0.4 V and bottom_p rises to 0.15 V at weight 8 and 0.08 V at weight 1, while on the N side, whose late input is on top, gate_n falls to about 0.1 V and bottom_n reaches 0.85 V (0.73 V at weight 1) and stays above half swing for about 130 ps. With Q on the two sides swap. The heads, the first stages and a and b all reach the rails in the same plots. The differential single pulse is the sum of one runt and one wide pulse, which is why the single ratio at slow moves by 0.3 to 0.7 for a change of 0.6 um in the pre-driver PMOS. The same runts are the likely cause of the I-to-Q skew of about -7 ps at slow, against under 1 ps at typical, but that was not separated. The symmetric NAND2 would put half of each late input's path on top, at 4 MOS more than the budget holds.
+**Pre-driver stack order at slow (attempts 8 to 17).** The input that arrives last starts the pulse, and which input that is depends on the state: b with I on and a with Q on. When it sits at the bottom of the NAND2 stack, the stack's middle node has charged toward vdd through the upper device and must be discharged with the output. Plots of attempt 17 at slow, sign state 00, show it at both weights. With I on, gate_p falls only to about 0.4 V and bottom_p rises to 0.15 V at weight 8 and 0.08 V at weight 1, while on the N side, whose late input is on top, gate_n falls to about 0.1 V and bottom_n reaches 0.85 V (0.73 V at weight 1) and stays above half swing for about 130 ps. With Q on the two sides swap. The heads, the first stages and a and b all reach the rails in the same plots. The differential single pulse is the sum of one runt and one wide pulse, which is why the single ratio at slow moves by 0.3 to 0.7 for a change of 0.6 um in the pre-driver PMOS. The same runts are the likely cause of the I-to-Q skew of about -7 ps at slow, against under 1 ps at typical, but that was not separated. The symmetric NAND2 of attempt 18 puts half of each late input's path on top, and it takes the 4 MOS of the idle NOR2. Plots of attempt 18 at slow, state 00, show both sides passing partial pulses instead: with I on, bottom_p peaks at 0.6 V and bottom_n at 0.3 V at weight 8 (0.43 and 0.2 V at weight 1), and with Q on 0.7 and 0.5 V (0.57 and 0.36 V). The skew at slow fell from about -7 ps to under 0.3 ps on the short deck and to 1.6 ps on the cell bench, and the image of the array model from -32 to -42 dBc on the cell bench. The single pulses are still partial, and they come about 20 ps later than the merged ones (the bottom plates' phasors at weight 8, state 00), so C-IMD3 at slow stayed near -25 dBc.
 
 **Pre-driver pull-up against the corners (attempts 12 to 17).** A pre-driver PMOS weaker than its NMOS stack stretches the low output pulse, and the power inverter's NMOS, driven by that slow rising edge, stretches it further at the plate. In attempt 12 at slow, weight 8, state 00 with both bits on, gate_p rises 79 ps after a_p falls and falls 42 ps after it rises, and bottom_p is low for only about 100 ps of the 408 ps period. The stretch keeps single pulses alive at slow (ratio 0.76 to 0.80) but makes them as strong as merged ones at typical (0.98 to 1.00). A pre-driver balanced for its edges (attempts 13 and 14, PMOS 1.75 times the NMOS) loses the single pulses at slow (ratio 0.05 to 0.08). Between the two (attempts 15 and 16), the ratio is about 0.88 at typical and 0.5 at slow. No pre-driver ratio tried puts the single ratio near 0.707 at both corners, because the pulse at the pre-driver's inputs, about 100 ps between crossings, has edges of 60 to 80 ps at slow.
 
@@ -96,6 +100,6 @@ The cell bench drives the lines with the quad bench's edges (40 ps at slow), and
 
 ## Where this leaves the cell
 
-The cell of attempt 17 is kept. It stays within 70 MOS and 6.4 um of gate a line. Its supply at (63, 0) at typical is 33.8 mW on the short deck but 37.8 mW on the cell bench, so it misses the 34 mW limit there, and at full code it is 28.5 and 30.5 mW. Its single pulses reach the bottom plates at slow on the side whose late input is on top of the pre-driver, and its C-IMD3 at slow is -27.5 dBc on the short deck (-25.6 dBc on the cell bench) against -8.2 dBc for attempt 6. It is worse than attempt 6 at typical (-18.6 against -25.8 dBc), because its pre-driver stretches the single pulses there. No attempt meets -43 dBc at any corner. On the cell bench the delay spread meets 10 ps at slow (9.4 ps) and misses it at typical (10.8 ps), and the I-to-Q skew and the device voltage miss their limits at both.
+The cell of attempt 18 is kept. It stays within 70 MOS and 6.4 um of gate a line, and on the cell bench its I-to-Q skew meets 0.3 ps at typical and fast, and its delay spread meets 10 ps at fast. Its supply at (63, 0) at typical is 33.6 mW on the short deck but 37.7 mW on the cell bench, so it misses the 34 mW limit there, and at full code it is 28.5 and 30.6 mW. C-IMD3 is -18.6 dBc at typical and -24.4 dBc at slow on the cell bench, against -43 dBc, and no attempt came near -43 dBc at any corner. The delay spread misses 10 ps by under 1 ps at typical and slow, the skew misses 0.3 ps at slow (1.6 ps), and the device voltage misses 1.32 V at every corner run.
 
-The next change is the pre-driver. A symmetric NAND2 removes the runt on one side and needs 4 MOS, which the enable NOR2 could give if the carrier head toggled in idle cells (the supply at (63, 0) and at full code would not change, because every cell is enabled there). A pre-driver that meets every corner then needs faster a and b edges at slow, and the supply figures above put that past 34 mW, as attempt 15 shows (39.2 mW). The codes bench and the fullcode bench were not run on this cell.
+The pre-driver sets C-IMD3 at every corner. Its pull-up is weaker than its pull-down so that single pulses survive at slow, and the same stretch makes them almost as strong as merged ones at typical (ratio 0.98). A pre-driver PMOS 0.6 um wider a unit loses the single pulses at slow (attempt 19). Getting near 0.707 at both corners needs a and b edges at the pre-driver that are short against the 100 ps overlap at slow, which means larger second stages and pre-drivers, and the supply figures above put that past 34 mW (attempt 15 drew 39.2 mW on the short deck). The codes, quad and fullcode benches were not run on this cell, so the code-dependent line load of the ungated carrier head and the peak power at slow are not yet checked.
