@@ -1,6 +1,6 @@
 # Cell sized by its fundamental
 
-The cell keeps the second-version structure. Each side has a carrier head a = (d_i + d_q) . ip (in for the N side) and a select head b = d_i . qn + d_q . qp (d_i . qp + d_q . qn for the N side), two chains that carry 50% signals, a NAND2 pre-driver whose output is low during the pulse, and a power inverter that drives the 25.9 fF unit capacitor. The cell is judged by the phasors I, Q and B of its differential bottom plate in each sign state, through the array model, and not by pulse widths.
+The cell keeps the second-version structure. Each side has a carrier head a = ip (in for the N side), which toggles in every cell, and a select head b = d_i . qn + d_q . qp (d_i . qp + d_q . qn for the N side), two chains that carry 50% signals, a NAND2 pre-driver whose output is low during the pulse, and a power inverter that drives the 25.9 fF unit capacitor. The cell is judged by the phasors I, Q and B of its differential bottom plate in each sign state, through the array model, and not by pulse widths.
 
 ## Structure within 70 MOS
 
@@ -32,7 +32,7 @@ The rules fix the width switched per unit and side at (63, 0), where every cell 
 
 ## Attempts
 
-Every figure below is from the schematic on a scratch short deck: cells of weight 8, 4, 2 and 1 on 3.3 pF and 40 ohm to a 0.45 vdd source per side, each LO line driven through an inverter of 24 um NMOS and 56 um PMOS (the LO buffer's last stage) from a source with 30 ps edges, with 90 fF on each line for the wire and the head load of the six cells that are not simulated. The data bits come through 50 ohm. Each sign state (00, 10, 11, 01) holds I only, Q only and both for five LO periods, and each phasor is the fundamental of bottom_p - bottom_n over the last two. The array model sums the phasors, times the weights, over the 16 codes of the ssb record and gives image and C-IMD3 (it gives -55.9 dBc for ideal phasors and -28.2 dBc for single pulses at 0.9 of their ideal fundamental). The single ratio is abs(I) / abs(B), averaged over the sign states, which is 0.707 for ideal pulses. The supply is the average of the four cells' own supplies in the I-only state, scaled to the array (seven weight-8 cells and one of 4, 2 and 1), and leaves out the LO line drivers. Each run took about 1 CPU minute.
+Every figure in the tables below is from the schematic on a scratch short deck: cells of weight 8, 4, 2 and 1 on 3.3 pF and 40 ohm to a 0.45 vdd source per side, each LO line driven through an inverter of 24 um NMOS and 56 um PMOS (the LO buffer's last stage) from a source with 30 ps edges, with 90 fF on each line for the wire and the head load of the six cells that are not simulated. The data bits come through 50 ohm. Each sign state (00, 10, 11, 01) holds I only, Q only and both for five LO periods, and each phasor is the fundamental of bottom_p - bottom_n over the last two. The array model sums the phasors, times the weights, over the 16 codes of the ssb record and gives image and C-IMD3 (it gives -55.9 dBc for ideal phasors and -28.2 dBc for single pulses at 0.9 of their ideal fundamental). The single ratio is abs(I) / abs(B), averaged over the sign states, which is 0.707 for ideal pulses. The supply is the average of the four cells' own supplies in the I-only state, scaled to the array (seven weight-8 cells and one of 4, 2 and 1), and leaves out the LO line drivers. Each run took about 1 CPU minute.
 
 | Attempt | MOS | Change | C-IMD3 typ / slow, dBc | Image typ, dBc | Single ratio w8 / w1, typ | Single ratio w8, slow | Delay spread typ / slow, ps | Array supply at (63, 0), typ |
 |---|---|---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ Every figure below is from the schematic on a scratch short deck: cells of weigh
 | 6 | 68 | First stage 2 / 5 um, second 0.9 / 2.4 um a unit, pre-driver 3 / 2.5 um a unit | -25.8 / -8.2 | -48.2 | 0.85 / 0.74 | 0.21 | 20.3 / 44.1 | 42.4 mW |
 | 7 | 68 | Attempt 6 with the carrier's series NMOS at 0.6 um | -14.4 / +2.9 | -54.3 | 1.07 / 1.02 | no pulse | 21.7 / 24.9 | 42.9 mW |
 
-Attempt 6 is the cell in spice/dac_cell.spice. At fast it reads -26.4 dBc of C-IMD3, -47.8 dBc of image, a single ratio of 0.83, a delay spread of 15.8 ps and 52.1 mW at (63, 0) (at 1.32 V and -20 C). Its I-to-Q skew at typical is 0.23, 0.36, 0.58 and 0.27 ps for weights 8, 4, 2 and 1. Its supply at full code at typical is 34.2 mW.
+Attempt 6 was the first pass's cell. At fast it reads -26.4 dBc of C-IMD3, -47.8 dBc of image, a single ratio of 0.83, a delay spread of 15.8 ps and 52.1 mW at (63, 0) (at 1.32 V and -20 C). Its I-to-Q skew at typical is 0.23, 0.36, 0.58 and 0.27 ps for weights 8, 4, 2 and 1. Its supply at full code at typical is 34.2 mW.
 
 
 The attempts below are on the matched-head structure, on the same short deck. C-IMD3 is given at typical, slow and fast, the single ratio at weight 8 and weight 1, and the supply of the array at typical both with I only, which is the code (63, 0), and with both bits on, which is full code. Every row has 70 MOS and 6.4 um of gate a line, and every size is per unit except the fixed first stage.
