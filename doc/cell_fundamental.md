@@ -63,6 +63,8 @@ The attempts below are on the matched-head structure, on the same short deck. C-
 | 17 | Smaller first stage and pre-driver | 1.2 / 2.9 | 0.5 / 1.2 | 2.8 / 1.6 | 1.6 / 5.0 | -18.6 / -27.5 / not run | 1.00 / 1.02 | 0.76 / 0.89 | 9.1 / 13.3 | 33.8 / 28.5 mW |
 | 18 | Symmetric NAND2 pre-driver, carrier head not gated by idle, enable NOR2 removed | 1.2 / 2.9 | 0.5 / 1.2 | 2.8 / 1.6 | 1.6 / 5.0 | -18.7 / -24.7 / -21.3 | 0.98 / 1.00 | 0.68 / 0.65 | 9.0 / 8.8 | 33.6 / 28.5 mW |
 | 19 | Attempt 18 with the pre-driver PMOS at 2.2 um | 1.2 / 2.9 | 0.5 / 1.2 | 2.8 / 2.2 | 1.6 / 5.0 | not run / -10.5 / not run | not run | 0.31 / 0.23 | not run / 10.9 | not run |
+| 20 | Attempt 18 with a smaller pre-driver | 1.2 / 2.9 | 0.5 / 1.2 | 2.4 / 1.4 | 1.6 / 5.0 | -18.8 / -20.8 / not run | 0.98 / 1.00 | 0.60 / 0.58 | 8.7 / 8.6 | 32.4 / 27.6 mW |
+| 21 | Attempt 18 with a larger pre-driver | 1.2 / 2.9 | 0.5 / 1.2 | 3.2 / 1.8 | 1.6 / 5.0 | -18.7 / -26.3 / not run | 0.99 / 1.01 | 0.76 / 0.74 | 9.3 / 9.0 | 34.9 / 29.4 mW |
 
 Attempt 18 is the cell in spice/dac_cell.spice. On the short deck its I-to-Q skew is 0.08 to 0.11 ps at typical, -0.16 to -0.27 ps at slow and 0.51 to 0.85 ps at fast over the four weights, and its image is -69.5, -52.2 and -48.7 dBc. Attempt 17, with the single-stack pre-driver and the idle NOR2, read a skew of 0.74 to 1.04 ps at typical and -6.5 to -8.4 ps at slow, and an image of -42.1 and -31.8 dBc.
 
@@ -102,4 +104,4 @@ The cell bench drives the lines from sources with the quad bench's edges (its li
 
 The cell of attempt 18 is kept. It stays within 70 MOS and 6.4 um of gate a line, and on the cell bench its I-to-Q skew meets 0.3 ps at typical and fast, and its delay spread meets 10 ps at fast. Its supply at (63, 0) at typical is 33.6 mW on the short deck but 37.7 mW on the cell bench, so it misses the 34 mW limit there, and at full code it is 28.5 and 30.6 mW. C-IMD3 is -18.6 dBc at typical and -24.4 dBc at slow on the cell bench, against -43 dBc, and no attempt came near -43 dBc at any corner. The delay spread misses 10 ps by under 1 ps at typical and slow, the skew misses 0.3 ps at slow (1.6 ps), and the device voltage misses 1.32 V at every corner run.
 
-The pre-driver sets C-IMD3 at every corner. Its pull-up is weaker than its pull-down so that single pulses survive at slow, and the same stretch makes them almost as strong as merged ones at typical (ratio 0.98). A pre-driver PMOS 0.6 um wider a unit loses the single pulses at slow (attempt 19). Getting near 0.707 at both corners needs a and b edges at the pre-driver that are short against the 100 ps overlap at slow, which means larger second stages and pre-drivers, and the supply figures above put that past 34 mW (attempt 15 drew 39.2 mW on the short deck). The codes, quad and fullcode benches were not run on this cell, so the code-dependent line load of the ungated carrier head and the peak power at slow are not yet checked.
+The pre-driver sets C-IMD3 at every corner. Its pull-up is weaker than its pull-down so that single pulses survive at slow, and the same stretch makes them almost as strong as merged ones at typical (ratio 0.98). A pre-driver PMOS 0.6 um wider a unit loses the single pulses at slow (attempt 19). Scaling the whole pre-driver at the same ratio (attempts 20 and 21) leaves typical at -18.7 dBc and moves slow from -20.8 to -26.3 dBc for 2.5 mW of supply, so attempt 18 sits in the middle of that front. Getting near 0.707 at both corners needs a and b edges at the pre-driver that are short against the 100 ps overlap at slow, which means larger second stages and pre-drivers, and the supply figures above put that past 34 mW (attempt 15 drew 39.2 mW on the short deck). The codes, quad and fullcode benches were not run on this cell, so the code-dependent line load of the ungated carrier head and the peak power at slow are not yet checked.
