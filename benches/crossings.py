@@ -35,6 +35,8 @@ BENCHES = {
 # Options that signoff/txdac.toml gives every run
 OPTIONS = ".option seed=1 method=gear klu"
 
+# Post scripts that take a bench's figures from what its deck wrote
+POSTS = {"cell": "model/cell_phasors.py"}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -131,15 +133,23 @@ def run(bench, corner_name, out):
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(result.stdout)
 
-    # Read the figures that the deck prints
+    # Read the figures that the deck and its post script print
     figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
     problems = []
     if result.returncode != 0:
         problems.append(f"ngspice exit code {result.returncode}")
+    output = result.stdout
+    if bench in POSTS and result.returncode == 0:
+        post = subprocess.run([sys.executable, str(ROOT / POSTS[bench]), "--dir", str(folder)], cwd=ROOT,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        (folder / "post.log").write_text(post.stdout)
+        output += post.stdout
+        if post.returncode != 0:
+            problems.append(f"{POSTS[bench]} exit code {post.returncode}")
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
     if "simulation(s) aborted" in result.stdout:
         problems.append("transient aborted")
     if not figures:

@@ -100,6 +100,16 @@ def run(bench, group, seed, out, source, params=()):
     result = subprocess.run(["ngspice", "-b", "benches/run.sp"], cwd=folder, env=environment,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(result.stdout)
+
+    # Append the post script's figures to the log
+    if bench in crossings.POSTS and result.returncode == 0:
+        post = subprocess.run([sys.executable, str(ROOT / crossings.POSTS[bench]), "--dir", str(folder)], cwd=ROOT,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        with (folder / "run.log").open("a") as log:
+            log.write(post.stdout)
+        if post.returncode != 0:
+            figures, problems = read_log(folder / "run.log", bench)
+            return figures, problems + [f"{crossings.POSTS[bench]} exit code {post.returncode}"]
     figures, problems = read_log(folder / "run.log", bench)
     if result.returncode != 0:
         problems.append(f"ngspice exit code {result.returncode}")
@@ -153,7 +163,7 @@ def summary(bench, results, seeds, out):
              "Plain ngspice runs of benches/mismatch.py at typical, schematic, the kit's mismatch libraries with "
              f"seeds {seeds[0]} to {seeds[-1]}. In each group's runs only that group's MOS carry mismatch.", ""]
     figures = ["quad_err_ps", "duty_err_pct", "iq_duty_diff_pct"] if bench == "quad" else \
-        ["pulse_err_ps", "iq_skew_ps", "d_err_ps", "merged_centre_ps"]
+        ["cimd3_est_dbc", "image_est_dbc", "iq_skew_ps", "delay_spread_ps"]
     header = "| Group | " + " | ".join(f"rms {name}" for name in figures)
     if bench == "quad":
         header += " | rms image, dBc | worst image, dBc | share of the image power"

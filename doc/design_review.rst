@@ -289,3 +289,128 @@ that reading.
      - Blocks the model's agreement
      - A short deck of its own gives both.
      - ``benches/phase.spice``. The model that reads it comes later.
+
+Third reading
+-------------
+
+A short-deck study of three cell topologies, the 16 static codes of the ssb record held on
+the whole array, and the project's notes on layout, mismatch and simulation time were read
+against the third version of the plan. These findings came out of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - Pulse widths from 50 % crossings did not predict C-IMD3. The first cell read
+       D = 54.7 ps on the full-array cell bench while its static codes gave about -32 dBc,
+       and the 907b9a8 cell was set aside on its width rows although its phasors were the
+       better ones.
+     - The cell rows neither predicted nor gated C-IMD3
+     - Cells are judged by their phasors I, Q and B in each sign state, through the array
+       model (``model/array_model.py``). The rows ``pulse_width``, ``cell_d`` and
+       ``cell_merged_centre`` left with the full-array cell bench. ``cell_cimd3_est`` at
+       -43 dBc holds the same terms more tightly than the three width rows together
+       (about -40 dBc at their limits), and ``cell_iq_skew`` and ``cell_delay_spread``
+       are now read from the phasors.
+     - The ``cell`` bench and its rows ``cell_cimd3_est``, ``cell_iq_skew`` and
+       ``cell_delay_spread``, with the array model's tests (``tests/test_array_model.py``).
+       The first cell reads -27.4, -3.0 and -29.3 dBc at typical, slow and fast, so
+       ``cell_cimd3_est`` is open.
+   * - R37
+     - The 907b9a8 cell lost fundamental in its single pulses at slow (a single-to-merged
+       ratio of 0.555 at the bottom plate against 0.707), a quarter in the chains' duty,
+       a quarter in the pre-driver and half in the power inverter.
+     - Blocks C-IMD3 at slow
+     - Pre-driver and power inverter that complete their swings within a single pulse at
+       slow, sized as a trade of C-IMD3 at slow against supply at typical.
+     - Not fixed. Twenty-one sizings of a carrier-and-select cell within 70 MOS did not
+       bring single pulses near their share at both typical and slow
+       (``doc/cell_fundamental.md``). The first cell stays in the array, and its single
+       pulses still die at slow, so ``function`` and ``cimd3`` at slow stay open.
+   * - R38
+     - On the whole array the 45-degree codes came out 5.4 to 5.7 % stronger than the axis
+       codes, about -32 dBc of static C-IMD3, a term of the power stage under the full
+       top-plate swing that no short deck shows.
+     - Costs the cimd3 row at typical
+     - Power inverter balanced across the corners (width ratio near 3.14), and the
+       array-level term gated on its own.
+     - The first cell's power PMOS went from 4.3 to 5.43 um a unit. The codes bench
+       moved from -29.0 to -32.3 dBc at typical (-38.7 dBc at fast), and the ssb C-IMD3
+       at typical from -29.2 to -32.4 dBc. Row ``codes_cimd3`` (-36 dBc) stays open at
+       typical and slow.
+   * - R39
+     - CI's integration setting reads the nominal ssb image 1.77 dB better than converged,
+       and ``image_mismatch`` stands met by 0.04 dB in that setting.
+     - Leaves every image figure uncertain
+     - The ssb bench and its mismatch samples move to a setting within 0.5 dB, after one
+       sample has been run in both settings.
+     - Not done yet. ``timestep_check`` stays in ``signoff/pending`` with its offset.
+   * - R40
+     - The drawn clock core took 45,446 um² and 2,074 fF of wiring, 20 fF on each latch
+       output, and read a quadrature error of 14.7 ps extracted at typical, while at slow
+       its divider missed clock edges.
+     - Blocks the extracted rows
+     - The core drawn as gates in four matched lanes with per-net wiring budgets.
+     - Not done yet. ``clock_core:spec:quad_error_core`` stays open.
+   * - R41
+     - The divider's stack-node fix met the clock core's device voltage, but its added
+       devices redrew the mismatch samples and one read -27.9 dBc.
+     - Blocks ``device_vmax_quad`` at typical and slow
+     - Changes that add devices are judged first by the rms image over many seeds
+       (``make mismatch``), and new devices go last in netlist order.
+     - The power PMOS change keeps every device and its order, so the eight mismatch
+       samples are the same draws. Row ``image_mismatch`` in CI.
+   * - R42
+     - The ssb read C-IMD3 3 dB worse than the static codes, and two of the tone's four
+       sign changes left a runt on one LO line.
+     - Costs the cimd3 row
+     - See R44.
+     - Row ``sign_change_width`` on the phase bench, open at every corner (see R44).
+   * - R43
+     - The cell row could pass while the specification's row failed: a cell that read
+       -44.5 dBc on a short deck with ideal line sources read -32.9 dBc on the static codes.
+     - Blocks C-IMD3 while the block rows pass
+     - A codes bench in CI with its own row at -36 dBc, and the cell bench's lines driven
+       through the LO buffer's last stage and the array's line model.
+     - ``codes.cimd3_dbc`` (row ``codes_cimd3``) at every corner, and the rebuilt cell
+       bench.
+   * - R44
+     - Both sign bits left the logic on one baseband edge, so one channel's sign changes
+       always landed in the middle of a pulse.
+     - Costs the cimd3 row at every corner
+     - Each sign bit retimed on its own LO edge in the clock core, and selects that switch
+       make-before-break.
+     - Not fixed. Three retiming attempts are recorded in ``doc/sign_retiming.md``, and
+       none brought every sign change within its row. Row ``sign_change_width``
+       (phase bench) is open at 204.8, 214.3 and 102.6 ps at typical, slow and fast.
+   * - R45
+     - A cross-coupled pair holding the chains at 50 % fights in an idle cell and cost
+       the typical corner 8 dB.
+     - The fix would have cost typical
+     - No pairs. The chains' duty is a knob set with the later stages, and the cell bench
+       prints each chain's high time.
+     - The chain high times of the carrier-and-select cell, printed by the cell bench of
+       commit b6147a6 and recorded in ``doc/cell_fundamental.md``. The first cell in the
+       array has no such chains, so the bench in the tree prints none.
+   * - R46
+     - The 30 mW array budget had no path from the cell's own rules (37 to 47 mW
+       estimated), and a 13 fF unit would cost peak power at slow.
+     - Blocks supply power, and peak power at slow if the lever is taken
+     - The 13 fF unit was dropped, and the budget was built from the rules before sizing.
+     - The budget from the cell's rules is in ``doc/cell_fundamental.md``. The
+       carrier-and-select cell drew 37.7 mW at (63, 0) on the cell bench against 34 mW,
+       which is one reason it is not in the array. Rows ``supply_power`` and
+       ``supply_power_fs`` hold with the first cell.
+   * - R47
+     - The cost budgets contradicted each other and the measured cost of a run.
+     - Breaks the CI time
+     - Budgets from about 0.012 CPU seconds per MOS and simulated nanosecond, cells at most
+       70 MOS and replicas about 10.
+     - Not met. The data_delay replicas still hold 20 MOS each and the whole circuit about
+       1,590 MOS. The README's CPU table gives the cost of every bench.

@@ -31,9 +31,29 @@ The post script takes the fundamental at 2.45 GHz of each measured cell's differ
 | iq_skew_wN_ps, unit_delay_wN_ps, superposition_wN_db | The same per weight, and the worst abs(B - I - Q) / abs(B) over the sign states |
 | array_supply_i_mw, array_supply_b_mw | Supply power of the four measured cells over the measured periods of the I-alone and both-on windows in state 00, scaled by 63/15 to the array (an estimate) |
 
-The deck prints, in the fourth period of the I-alone window of state 00, the high time of each chain output (high_a_p_wN_ps and so on, at vdd/2), the pre-driver's low time with a single pulse (low_gate_p_wN_ps), the bottom plate's peak (plate_peak_wN_v) and its 10-90% rise and fall (plate_rise_wN_ps, plate_fall_wN_ps). A plate that stays below 90% of the supply has no 10-90% edge, so the deck prints its peak and says so. It also prints the lines' edges at the far end (lo_edge_rise_ps, lo_edge_fall_ps) and vmax_cell_v, the largest voltage across any terminal pair of any device of the four measured cells over the whole run, with the worst device named in the log. `benches/core_devices.py --block cell` writes the saved nets and the terminal pairs (`benches/cell_saves.spice`, `benches/cell_pairs.spice`) from `spice/dac_cell.spice`, and `tests/test_core_devices.py` checks that they are current. When the cell changes, you regenerate them.
+The deck prints, in the fourth period of the I-alone window of state 00, the power inverter input's low time with a single pulse (low_gate_p_wN_ps), the bottom plate's peak (plate_peak_wN_v) and its 10-90% rise and fall (plate_rise_wN_ps, plate_fall_wN_ps). A plate that stays below 90% of the supply has no 10-90% edge, so the deck prints its peak and says so. The cell in the array forms its pulses at its input and has no carrier and select chains, so the deck prints no chain high times. The deck at commit b6147a6 printed them for the carrier-and-select cell (high_a_p_wN_ps and so on), and its figures below come from that deck. It also prints the lines' edges at the far end (lo_edge_rise_ps, lo_edge_fall_ps) and vmax_cell_v, the largest voltage across any terminal pair of any device of the four measured cells over the whole run, with the worst device named in the log. `benches/core_devices.py --block cell` writes the saved nets and the terminal pairs (`benches/cell_saves.spice`, `benches/cell_pairs.spice`) from `spice/dac_cell.spice`, and `tests/test_core_devices.py` checks that they are current. When the cell changes, you regenerate them.
 
 The rows cell_cimd3_est (at most -43 dBc), cell_iq_skew (0.3 ps), cell_delay_spread (10 ps), device_vmax_cell and device_vmax_cell_typ_slow (1.32 V) read these figures at every corner.
+
+## Figures of the array's cell
+
+These figures come from the cell in `spice/dac_cell.spice`, the first cell with its power PMOS at 5.43 um a unit, from the schematic, by `signoff sim signoff/txdac.toml cell` at each corner.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| cimd3_est_dbc | -27.4 | -3.0 | -29.3 |
+| image_est_dbc | -62.2 | -44.9 | -65.9 |
+| iq_skew_ps (worst cell) | 0.03 | 54.5 | 0.008 |
+| delay_spread_ps (w1 behind w8) | 28.9 | 42.8 | 18.8 |
+| Superposition error, dB, w8 | -16.3 | 0.0 | -19.2 |
+| array_supply_i_mw | 28.5 | 2.3 | 35.4 |
+| array_supply_b_mw | 31.1 | 24.6 | 37.5 |
+| low_gate_p_w8_ps | 99.2 | no single pulse | 104.2 |
+| Plate w8, 10-90% rise and fall, ps | 44.6, 62.1 | no single pulse (peak 0.02 mV) | 29.8, 40.6 |
+| Line edge at the far end, rise and fall, ps | 30.8, 26.1 | 42.9, 37.4 | 23.1, 20.4 |
+| vmax_cell_v | 1.690 | 1.557 | 1.815 |
+
+At slow no single pulse reaches a bottom plate in any weight, as the plate peaks show, so the superposition error is 0 dB (the I and Q phasors vanish and B carries everything) and the estimate reads -3.0 dBc. This is the loss of single pulses that the slow-corner note describes for this cell. At typical and fast the single pulses reach the plates, and the superposition error of -13 to -19 dB over the weights sets the estimate. The weight-1 cell runs 29 ps behind the weight-8 cell at typical.
 
 ## Figures of the development cell
 
@@ -61,9 +81,9 @@ At typical the single pulses complete their swing at every weight (plate peaks 1
 
 The development cell holds 148 MOS, so these runs cost more than the bench's budget of 3 to 6 CPU minutes a corner, which a cell of at most 70 MOS meets.
 
-## Figures of the rebuilt cell
+## Figures of the first carrier-and-select cell
 
-These figures come from the cell in `spice/dac_cell.spice` (68 MOS), from the schematic, by `signoff sim signoff/txdac.toml cell` at typical and slow. The fast corner was not run.
+These figures come from the first pass of the carrier-and-select cell (68 MOS, commit 31df22d, not in the array), from the schematic, by `signoff sim signoff/txdac.toml cell` at typical and slow. The fast corner was not run.
 
 | Figure | typ | slow |
 |---|---|---|
