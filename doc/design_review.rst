@@ -58,7 +58,8 @@ later part, the table says so and the part stands in ``signoff/pending``.
        and stage asymmetry could reach 10 to 14 ps.
      - Can block C-IMD3
      - Pulse width at the power inverters within 4 ps of a quarter period.
-     - ``cell.pulse_err_ps`` (row ``pulse_width``) and the ``cimd3`` row.
+     - The ``cimd3`` row, and ``cell.cimd3_est_dbc`` (row ``cell_cimd3_est``), which holds a
+       width error through its effect on the cells' phasors. The width row left with R36.
    * - R6
      - Cell logic scaled with weight loads each LO line with 0.42 pF and pushes supply
        power to about 58 mW.
@@ -204,13 +205,15 @@ that reading.
        edges in one sign state.
      - Hides an image or C-IMD3 term
      - Both edges in all four sign states.
-     - ``cell.iq_skew_ps`` (row ``cell_iq_skew``) takes both edges in all four sign states,
-       and is open at 3.9 ps at typical with the first cell.
+     - ``cell.iq_skew_ps`` (row ``cell_iq_skew``), now the phase of Q against I from the
+       phasors in all four sign states, which holds both edges. It reads 0.03 ps at typical
+       and 54.5 ps at slow, where the first cell's single pulses die.
    * - R22
      - Single 25 % pulses lost 11 ps against merged ones, and C-IMD3 read -32.0 dBc.
      - Uses the C-IMD3 margin
      - As R14, with the width term D held within 3 ps.
-     - The ``cimd3`` row and ``cell.d_err_ps`` (row ``cell_d``), open at 54.7 ps at typical.
+     - The ``cimd3`` row and ``cell.cimd3_est_dbc`` (row ``cell_cimd3_est``), which replaced
+       the D row (R36).
    * - R23
      - A pulse baseband clock made each data change late by up to one time step.
      - Biases the data phase and image
@@ -232,8 +235,9 @@ that reading.
        8 ps early.
      - Blocks C-IMD3 at slow
      - One toggling branch in every data state.
-     - The ``cimd3`` and ``cell_merged_centre`` rows. A planted two-branch head comes with
-       a cell that has heads (it was tried at commit 907b9a8).
+     - The ``cimd3`` and ``cell_cimd3_est`` rows. The cell in the array has no heads, so the
+       case applies to the carrier-and-select cell of ``doc/cell_fundamental.md``, whose
+       carrier head has one toggling branch.
    * - R27
      - A pre-driver at fan-out 3 loses 5 to 8 ps of single-pulse width at slow.
      - Blocks C-IMD3 and the width rows at slow
@@ -251,8 +255,8 @@ that reading.
        of -32.4 dBc.
      - Rows pass while C-IMD3 fails
      - Rows on D (3 ps) and on the merged centre (1 ps).
-     - The ``cimd3`` row, ``cell_d`` and ``cell_merged_centre`` (open at 54.7 and 13.4 ps
-       at typical with the first cell).
+     - The ``cimd3`` row and ``cell_cimd3_est``, which holds D and the merged centre through
+       the cells' phasors (R36).
    * - R30
      - The new cell brings the whole circuit to about 1,500 MOS, and CI to 67 to 93 minutes.
      - Threatens the CI time
