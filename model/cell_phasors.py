@@ -3,13 +3,14 @@
 
 import argparse
 import cmath
-import csv
 import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import array_model
 
 CARRIER_HZ = 2.45e9
 PERIOD_S = 1 / CARRIER_HZ
@@ -108,17 +109,6 @@ def phasor_table(times, columns):
     return table
 
 
-def write_table(path, table):
-    with open(path, "w", newline="") as out:
-        writer = csv.writer(out)
-        writer.writerow(["weight", "sign_i", "sign_q", "kind", "re", "im"])
-        for weight in WEIGHTS:
-            for sign_i, sign_q in STATES:
-                for kind in KINDS:
-                    value = table[(weight, sign_i, sign_q, kind)]
-                    writer.writerow([weight, sign_i, sign_q, kind, f"{value.real:.9g}", f"{value.imag:.9g}"])
-
-
 def ideal_ratio(sign_i, sign_q):
     """Ideal Q / I in a sign state."""
     return 1j * (-1) ** (sign_q - sign_i)
@@ -204,12 +194,10 @@ def measure(folder):
     # Tabulate the phasors
     table = phasor_table(times, columns)
     table_path = folder / "cell_phasors.csv"
-    write_table(table_path, table)
+    array_model.write_table(table, table_path)
     print(f"cell_phasors: wrote {len(table)} phasors to {table_path}")
 
     # Estimate the array's figures from the table
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    import array_model
     estimate = array_model.figures(array_model.read_table(table_path))
     figures = {"cimd3_est_dbc": estimate["cimd3_dbc"], "image_est_dbc": estimate["image_dbc"]}
 
@@ -238,7 +226,7 @@ def main():
         return 1
     try:
         figures = measure(arguments.dir)
-    except (ValueError, KeyError, ImportError) as error:
+    except (ValueError, KeyError) as error:
         print(f"cell_phasors: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

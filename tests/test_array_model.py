@@ -79,20 +79,12 @@ def test_table_round_trip(tmp_path):
     assert array_model.read_table(path) == pytest.approx(table)
 
 
-def test_missing_state_fails(tmp_path):
+@pytest.mark.parametrize("prefix", ["4,1,1,", "2,"])
+def test_missing_state_or_weight_fails(tmp_path, prefix):
     path = tmp_path / "phasors.csv"
     array_model.write_table(array_model.ideal_table(), path)
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(line for line in lines if not line.startswith("4,1,1,")) + "\n")
-    with pytest.raises(array_model.TableError):
-        array_model.read_table(path)
-
-
-def test_missing_weight_fails(tmp_path):
-    path = tmp_path / "phasors.csv"
-    array_model.write_table(array_model.ideal_table(), path)
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(line for line in lines if not line.startswith("2,")) + "\n")
+    path.write_text("\n".join(line for line in lines if not line.startswith(prefix)) + "\n")
     with pytest.raises(array_model.TableError):
         array_model.read_table(path)
 

@@ -89,7 +89,7 @@ def test_half_period_shift_is_seen():
 def test_table_file_has_every_row(tmp_path):
     times, columns = cell_phasors.read_record(record(tmp_path / "cell_plates.txt"))
     table = cell_phasors.phasor_table(times, columns)
-    cell_phasors.write_table(tmp_path / "cell_phasors.csv", table)
+    cell_phasors.array_model.write_table(table, tmp_path / "cell_phasors.csv")
     with open(tmp_path / "cell_phasors.csv") as source:
         rows = list(csv.DictReader(source))
     print(f"{len(rows)} rows in the table")
