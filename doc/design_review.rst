@@ -207,7 +207,7 @@ that reading.
      - Both edges in all four sign states.
      - ``cell.iq_skew_ps`` (row ``cell_iq_skew``), now the phase of Q against I from the
        phasors in all four sign states, which holds both edges. It reads 0.03 ps at typical
-       and 54.5 ps at slow, where the first cell's single pulses die.
+       and 54.2 ps at slow, where the first cell's single pulses die.
    * - R22
      - Single 25 % pulses lost 11 ps against merged ones, and C-IMD3 read -32.0 dBc.
      - Uses the C-IMD3 margin
@@ -324,7 +324,7 @@ against the third version of the plan. These findings came out of that reading.
        are now read from the phasors.
      - The ``cell`` bench and its rows ``cell_cimd3_est``, ``cell_iq_skew`` and
        ``cell_delay_spread``, with the array model's tests (``tests/test_array_model.py``).
-       The first cell reads -27.4, -3.0 and -29.3 dBc at typical, slow and fast, so
+       The first cell reads -30.7, -3.0 and -32.5 dBc at typical, slow and fast, so
        ``cell_cimd3_est`` is open.
    * - R37
      - The 907b9a8 cell lost fundamental in its single pulses at slow (a single-to-merged
@@ -344,10 +344,10 @@ against the third version of the plan. These findings came out of that reading.
      - Costs the cimd3 row at typical
      - Power inverter balanced across the corners (width ratio near 3.14), and the
        array-level term gated on its own.
-     - The first cell's power PMOS went from 4.3 to 5.43 um a unit. The codes bench
-       moved from -29.0 to -32.3 dBc at typical (-38.7 dBc at fast), and the ssb C-IMD3
-       at typical from -29.2 to -32.4 dBc. Row ``codes_cimd3`` (-36 dBc) stays open at
-       typical and slow.
+     - Not fixed in the array. A power PMOS of 5.43 um a unit (against 4.3 um) moved the
+       codes bench from -29.0 to -32.3 dBc and the ssb C-IMD3 from -29.2 to -32.4 dBc at
+       typical, but it moved one mismatch sample of the image past its row, so it was taken
+       back (``doc/power_inverter_balance.md``). Row ``codes_cimd3`` (-36 dBc) is open.
    * - R39
      - CI's integration setting reads the nominal ssb image 1.77 dB better than converged,
        and ``image_mismatch`` stands met by 0.04 dB in that setting.
@@ -368,8 +368,10 @@ against the third version of the plan. These findings came out of that reading.
      - Blocks ``device_vmax_quad`` at typical and slow
      - Changes that add devices are judged first by the rms image over many seeds
        (``make mismatch``), and new devices go last in netlist order.
-     - The power PMOS change keeps every device and its order, so the eight mismatch
-       samples are the same draws. Row ``image_mismatch`` in CI.
+     - No device was added. The balanced power inverter kept every device and its order,
+       and still moved the worst of the eight samples from -30.04 to -29.94 dBc, so a change
+       that keeps the device count needs the same care (``doc/power_inverter_balance.md``).
+       Row ``image_mismatch`` in CI, with the first cell.
    * - R42
      - The ssb read C-IMD3 3 dB worse than the static codes, and two of the tone's four
        sign changes left a runt on one LO line.

@@ -74,8 +74,8 @@ XN5 vdd vss n4 gate_n cell_inv wn={0.92u*chain} wp={2.18u*chain} fingers={weight
 * Power inverters
 * About 460 ohm per unit, 7 ohm for the 63 units of one side at typical. The smaller switch
 * trades 0.6 dB of output power for lower driver power and top-plate swing.
-XPWP vdd vss gate_p bottom_p cell_inv wn={1.6u*weight} wp={5.43u*weight} fingers={2*weight}
-XPWN vdd vss gate_n bottom_n cell_inv wn={1.6u*weight} wp={5.43u*weight} fingers={2*weight}
+XPWP vdd vss gate_p bottom_p cell_inv wn={1.6u*weight} wp={4.3u*weight} fingers={2*weight}
+XPWN vdd vss gate_n bottom_n cell_inv wn={1.6u*weight} wp={4.3u*weight} fingers={2*weight}
 
 * Coupling capacitors, top plate at the summing node
 * Width keeps area plus edge capacitance exactly proportional to weight at a fixed 4.1u length.

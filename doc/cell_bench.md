@@ -37,23 +37,23 @@ The rows cell_cimd3_est (at most -43 dBc), cell_iq_skew (0.3 ps), cell_delay_spr
 
 ## Figures of the array's cell
 
-These figures come from the cell in `spice/dac_cell.spice`, the first cell with its power PMOS at 5.43 um a unit, from the schematic, by `signoff sim signoff/txdac.toml cell` at each corner.
+These figures come from the cell in `spice/dac_cell.spice`, the first cell, from the schematic, by `signoff sim signoff/txdac.toml cell` at each corner.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| cimd3_est_dbc | -27.4 | -3.0 | -29.3 |
-| image_est_dbc | -62.2 | -44.9 | -65.9 |
-| iq_skew_ps (worst cell) | 0.03 | 54.5 | 0.008 |
-| delay_spread_ps (w1 behind w8) | 28.9 | 42.8 | 18.8 |
-| Superposition error, dB, w8 | -16.3 | 0.0 | -19.2 |
-| array_supply_i_mw | 28.5 | 2.3 | 35.4 |
-| array_supply_b_mw | 31.1 | 24.6 | 37.5 |
-| low_gate_p_w8_ps | 99.2 | no single pulse | 104.2 |
-| Plate w8, 10-90% rise and fall, ps | 44.6, 62.1 | no single pulse (peak 0.02 mV) | 29.8, 40.6 |
+| cimd3_est_dbc | -30.7 | -3.0 | -32.5 |
+| image_est_dbc | -61.9 | -52.9 | -65.8 |
+| iq_skew_ps (worst cell) | 0.03 | 54.2 | 0.008 |
+| delay_spread_ps (w1 behind w8) | 29.8 | 44.4 | 19.3 |
+| Superposition error, dB, w8 | -19.1 | 0.0 | -22.3 |
+| array_supply_i_mw | 27.3 | 2.3 | 33.9 |
+| array_supply_b_mw | 29.9 | 23.7 | 36.0 |
+| low_gate_p_w8_ps | 99.6 | no single pulse | 104.0 |
+| Plate w8, 10-90% rise and fall, ps | 50.4, 60.1 | no single pulse (peak 0.02 mV) | 33.0, 39.2 |
 | Line edge at the far end, rise and fall, ps | 30.8, 26.1 | 42.9, 37.4 | 23.1, 20.4 |
 | vmax_cell_v | 1.690 | 1.557 | 1.815 |
 
-At slow no single pulse reaches a bottom plate in any weight, as the plate peaks show, so the superposition error is 0 dB (the I and Q phasors vanish and B carries everything) and the estimate reads -3.0 dBc. This is the loss of single pulses that the slow-corner note describes for this cell. At typical and fast the single pulses reach the plates, and the superposition error of -13 to -19 dB over the weights sets the estimate. The weight-1 cell runs 29 ps behind the weight-8 cell at typical.
+At slow no single pulse reaches a bottom plate in any weight. A plot of the four plate differences over the whole slow run shows them flat in the I-alone and Q-alone windows, apart from one lone pulse at each of two sign changes, and swinging fully only with both bits on. The superposition error is then 0 dB (the I and Q phasors vanish and B carries everything), the estimate reads -3.0 dBc and the I-to-Q phase is meaningless. This is the loss of single pulses that `doc/slow_corner.md` describes for this cell. At typical and fast the single pulses reach the plates, and the superposition error of the weights sets the estimate. The weight-1 cell runs 30 ps behind the weight-8 cell at typical. The same cell with its power PMOS at 5.43 um a unit read -27.4, -3.0 and -29.3 dBc (`doc/power_inverter_balance.md`): the short deck has no array-level term for the balance to remove.
 
 ## Figures of the development cell
 

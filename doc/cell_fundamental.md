@@ -1,6 +1,6 @@
 # Carrier-and-select cell sized by its fundamental
 
-The array still carries the first cell, with its power PMOS widened to 5.43 um a unit for equal pull-up and pull-down (README, section Results). This note records the carrier-and-select cell that was sized to replace it in 21 attempts and is not in the array, because it reads C-IMD3 far worse than the first cell at typical and draws more than the supply rows allow. The netlists of attempts 17 and 18 are in the project's history at commits f3a8df9 and b3e18ce (spice/dac_cell.spice).
+The array still carries the first cell (README, section Results). This note records the carrier-and-select cell that was sized to replace it in 21 attempts and is not in the array, because it reads C-IMD3 far worse than the first cell at typical and draws more than the supply rows allow. The netlists of attempts 17 and 18 are in the project's history at commits f3a8df9 and b3e18ce (spice/dac_cell.spice).
 
 The carrier-and-select cell keeps the second-version structure. Each side has a carrier head a = ip (in for the N side), which toggles in every cell, and a select head b = d_i . qn + d_q . qp (d_i . qp + d_q . qn for the N side), two chains that carry 50% signals, a NAND2 pre-driver whose output is low during the pulse, and a power inverter that drives the 25.9 fF unit capacitor. The cell is judged by the phasors I, Q and B of its differential bottom plate in each sign state, through the array model, and not by pulse widths.
 
@@ -104,6 +104,6 @@ The cell bench drives the lines from sources with the quad bench's edges (its li
 
 ## Where this leaves the cell
 
-The cell of attempt 18 is the best of the carrier-and-select cells, and it is not in the array. On the same cell bench the first cell with its balanced power inverter reads -27.4 dBc at typical against -18.6 dBc, and its ssb C-IMD3 at typical meets -30 dBc (README, section Results). It stays within 70 MOS and 6.4 um of gate a line, and on the cell bench its I-to-Q skew meets 0.3 ps at typical and fast, and its delay spread meets 10 ps at fast. Its supply at (63, 0) at typical is 33.6 mW on the short deck but 37.7 mW on the cell bench, so it misses the 34 mW limit there, and at full code it is 28.5 and 30.6 mW. C-IMD3 is -18.6 dBc at typical and -24.4 dBc at slow on the cell bench, against -43 dBc, and no attempt came near -43 dBc at any corner. The delay spread misses 10 ps by under 1 ps at typical and slow, the skew misses 0.3 ps at slow (1.6 ps), and the device voltage misses 1.32 V at every corner run.
+The cell of attempt 18 is the best of the carrier-and-select cells, and it is not in the array. On the same cell bench the first cell reads -30.7 dBc at typical against -18.6 dBc (`doc/cell_bench.md`). It stays within 70 MOS and 6.4 um of gate a line, and on the cell bench its I-to-Q skew meets 0.3 ps at typical and fast, and its delay spread meets 10 ps at fast. Its supply at (63, 0) at typical is 33.6 mW on the short deck but 37.7 mW on the cell bench, so it misses the 34 mW limit there, and at full code it is 28.5 and 30.6 mW. C-IMD3 is -18.6 dBc at typical and -24.4 dBc at slow on the cell bench, against -43 dBc, and no attempt came near -43 dBc at any corner. The delay spread misses 10 ps by under 1 ps at typical and slow, the skew misses 0.3 ps at slow (1.6 ps), and the device voltage misses 1.32 V at every corner run.
 
 The pre-driver sets C-IMD3 at every corner. Its pull-up is weaker than its pull-down so that single pulses survive at slow, and the same stretch makes them almost as strong as merged ones at typical (ratio 0.98). A pre-driver PMOS 0.6 um wider a unit loses the single pulses at slow (attempt 19). Scaling the whole pre-driver at the same ratio (attempts 20 and 21) leaves typical at -18.7 dBc and moves slow from -20.8 to -26.3 dBc for 2.5 mW of supply, so attempt 18 sits in the middle of that front. Getting near 0.707 at both corners needs a and b edges at the pre-driver that are short against the 100 ps overlap at slow, which means larger second stages and pre-drivers, and the supply figures above put that past 34 mW (attempt 15 drew 39.2 mW on the short deck). The codes, quad and fullcode benches were not run on this cell, so the code-dependent line load of the ungated carrier head and the peak power at slow are not checked.

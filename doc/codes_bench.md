@@ -14,9 +14,10 @@ Every figure comes from the schematic, by `signoff sim signoff/txdac.toml codes`
 
 | Cell in the array | Corner | Tone, dBm | Image, dBc | C-IMD3, dBc |
 |---|---|---|---|---|
-| First cell, power PMOS 4.3 um a unit | typ | 2.58 | -61.8 | -29.0 |
+| First cell | typ | 2.58 | -61.8 | -29.0 |
+| First cell | slow | -5.53 | -32.1 | -2.8 |
+| First cell | fast | 3.50 | -62.4 | -63.7 |
 | First cell, power PMOS 5.43 um a unit | typ | 2.92 | -61.8 | -32.3 |
 | First cell, power PMOS 5.43 um a unit | fast | 3.68 | -65.1 | -38.7 |
-| First cell, power PMOS 5.43 um a unit | slow | SLOWTONE | SLOWIMAGE | SLOWCIMD3 |
 
-With the 4.3 um PMOS, the phasors of the codes at typical show the pattern of the third design review: the 45-degree codes come out 4.5 % stronger, against their ideal magnitude, than the axis codes, and the codes with Q as the larger part about 1.5 % weaker than those with I, with the order swapped between quadrants. Equal pull-up and pull-down in the power inverter (5.43 um against 1.6 um a unit) moved C-IMD3 at typical by 3.3 dB. At fast the same cell reverses the pattern: there the axis codes come out about 4 % stronger than the 45-degree codes. The row codes_cimd3 holds the figure to -36 dBc at every corner and is open.
+The first cell's phasors of the codes at typical show the pattern of the third design review: the 45-degree codes come out 4.5 % stronger, against their ideal magnitude, than the axis codes, and the codes with Q as the larger part about 1.5 % weaker than those with I, with the order swapped between quadrants. At slow the single pulses die (`doc/slow_corner.md`), and the axis codes carry almost no carrier. Equal pull-up and pull-down in the power inverter (5.43 um against 1.6 um a unit) moved C-IMD3 at typical by 3.3 dB, but at fast it reversed the pattern, the axis codes coming out about 4 % stronger than the 45-degree codes, and cost 25 dB there. That cell is not in the array (`doc/power_inverter_balance.md`). The row codes_cimd3 holds the figure to -36 dBc at every corner and is open at typical and slow.
