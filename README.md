@@ -18,7 +18,7 @@ The clock core (divider, phase selector and LO buffers) makes four 50% LO phases
 
 ## Results
 
-Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit b33c016). Its figures equal those of the CI jobs at commits a0e7391 and 06f94ad, whose netlists the tree still carries. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
+Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit 1594d22). The whole-circuit figures equal those of the CI job at commit b33c016, because the whole circuit's netlist has not changed since. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
 
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
@@ -28,6 +28,7 @@ Every figure below comes from the schematic, with every analog block as transist
 | I/Q image, worst of 8 mismatch samples at typ, dBc (ssb) | -30 or better | -30.0 | | |
 | LO leakage, dBc (leak) | -40 or better | -224.0 | -66.3 | -225.5 |
 | C-IMD3, dBc (ssb) | -30 or better | **-29.2** | **-3.1** | -47.9 |
+| C-IMD3 of the 16 codes held, dBc (codes) | -36 or better | **-29.0** | **-2.8** | -63.7 |
 | Supply power at full code, mW (fullcode) | at most 50 at typ | 47.8 | 33.3 | 60.2 |
 | Supply power at I = +63, Q = 0, mW (leak) | at most 50 at typ | 41.9 | 11.5 | 54.1 |
 | Top-plate bias step, mV (leak) | at most 50 | 29.5 | 0.5 | 34.6 |
@@ -35,26 +36,29 @@ Every figure below comes from the schematic, with every analog block as transist
 | Load phase at 2.45 GHz, degrees (load) | within 10 at typ | 0.0 | not run | not run |
 | Device voltage, power stage and array capacitors, V (stress) | at most 1.32 | **1.373** | 1.270 | **1.514** |
 | Device voltage, clock core, each device's own terminal pairs, V (quad) | at most 1.32 | **1.510** | **1.358** | **1.628** |
-| Device voltage, array gates (a bound from each gate's nets), power inverters and capacitors, V (cell) | at most 1.32 | **1.725** | **no pulse** | **1.859** |
+| Device voltage, four measured cells, each device's own terminal pairs, V (cell) | at most 1.32 | **1.690** | **1.557** | **1.815** |
 | Sign lag at the cells, ps (ssb) | within 100 | 4.0 | 2.0 | 2.1 |
 | Data change against mid-pulse, ps (ssb) | within 25 | -6.8 | -5.3 | 4.1 |
 | Data change against mid-pulse, ps (phase) | within 25 | -5.7 | -3.8 | 4.7 |
+| LO pulse width after a sign change against a clean change, worst, ps (phase) | at most 5 | **204.8** | **214.3** | **102.6** |
 | Divider start, ns (ssb, fullcode, leak, stress) | at most 3 | 0.87 | 0.98 | 0.81 |
 | Quadrature error, ps (quad) | at most 0.8 | 0.49 | 0.26 | 0.22 |
 | LO duty error, % (quad) | at most 0.5 | 0.32 | 0.26 | 0.08 |
 | I against Q duty, % (quad) | at most 0.2 | 0.18 | 0.08 | 0.04 |
 | LO edge at the farthest cell, ps (quad) | at most 35 | 32.6 | **47.6** | 23.6 |
-| 25 % and merged pulse width error, ps (cell) | at most 4 | **37.9** | **no pulse** | **12.0** |
-| D, merged width minus I and Q widths, ps (cell) | at most 3 | **54.7** | **no pulse** | **11.6** |
-| Merged-pulse centre against its I and Q pulses, ps (cell) | at most 1 | **13.4** | **no pulse** | 0.86 |
-| I against Q path, both edges, all sign states, ps (cell) | at most 0.3 | **3.9** | **no pulse** | **1.23** |
-| Delay spread over the ten cells, ps (cell) | at most 10 | **57.7** | **no pulse** | **24.9** |
+| C-IMD3 of the array model from the cells' phasors, dBc (cell) | -43 or better | **-30.7** | **-3.0** | **-32.5** |
+| Phase of Q against I beyond a quarter period, worst cell, ps (cell) | at most 0.3 | 0.03 | **54.2** | 0.008 |
+| Per-unit phase spread over the weights, ps (cell) | at most 10 | **29.8** | **44.4** | **19.3** |
 
-At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.5 mW) and say nothing about the bias. The cell bench stops there with no figure, at its first window without a pulse. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. `make mismatch` runs the quad bench under the same eight seeds, one gate group at a time: no group dominates, and five attempts with longer or stronger devices moved its image by at most 0.5 dB (`doc/image_mismatch.md`). The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
+At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.5 mW) and say nothing about the bias. The same loss shows on the codes bench, whose axis codes carry almost no carrier at slow, and on the cell bench, whose plates stay still at slow in every window with one bit on. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. `make mismatch` runs the quad bench under the same eight seeds, one gate group at a time: no group dominates, and five attempts with longer or stronger devices moved its image by at most 0.5 dB (`doc/image_mismatch.md`). The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
-The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, schematic), whose figures the later job repeats. The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The C-IMD3 at typical, -29.2 dBc, misses its row since the balun was retuned (`doc/cimd3_typical.md`), and two of the tone's four sign changes leave a runt on one LO line (`doc/sign_change_glitch.md`). The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. At the slow corner the single 25 % pulses die in every cell, which costs the tone and C-IMD3 there (`doc/slow_corner.md`). A cell that forms the pulse at its pre-driver, and two that form it in the power stage itself, were tried and did not meet the rows (`doc/cell_local_pulses.md`). The cell bench drives the whole array with the quad bench's LO edges and takes every pulse at the bottom plates from both edges in all four sign states, so it reads the first cell's losses in full: single pulses 8 to 22 ps short and merged pulses 10 to 36 ps long at typical (`doc/cell_pulse_width.md`). A clock core that kept its devices within 1.32 V at typical and slow was taken back, because it moved one mismatch sample of the image to -27.9 dBc (`doc/device_voltage_quad.md`).
+The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, schematic), whose figures the later jobs repeat. The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock.
+
+The cells are judged by the fundamental that each adds in every sign state. The cell bench (`doc/cell_bench.md`) drives four cells of weight 8, 4, 2 and 1 on a lumped top-plate load through the LO buffer's last stage and the array's line model, takes the phasors I, Q and B of every bottom plate in all four sign states, and puts them through the array model (`model/array_model.py`), which sums them over the 16 codes of the ssb record. The codes bench (`doc/codes_bench.md`) holds the same 16 codes on the whole array with the balun, so it adds the power stage under the full top-plate swing and the real line load. At typical the static codes read -29.0 dBc of C-IMD3 and the ssb -29.2 dBc, so nearly all of the ssb's C-IMD3 at typical is static. The 45-degree codes come out about 4.5 % stronger than the axis codes, a term of the power inverter's unequal pull-up and pull-down. A power PMOS of 5.43 um a unit instead of 4.3 um met the C-IMD3 row at typical (-32.4 dBc on the ssb), but it moved one mismatch sample of the image from -30.04 to -29.94 dBc, so it was taken back (`doc/power_inverter_balance.md`). A cell built on carrier and select chains that meet in a NAND2 pre-driver was sized 21 times within 70 MOS, and its best read -18.6, -24.4 and -21.3 dBc on the cell bench, so the array keeps the first cell (`doc/cell_fundamental.md`).
+
+Both sign bits leave the logic on one baseband edge, so one channel's sign changes land in the middle of a pulse, and the phase bench finds a pulse cut or lengthened by up to 214 ps on some line after every change. Three ways of retiming each sign bit on its own LO edge were tried, and none landed every change inside its clean quarter at all three corners (`doc/sign_retiming.md`).
 
 ## Clock core layout
 
@@ -72,7 +76,7 @@ Run the main job, the single-sideband bench at typical, which prints its figures
 python3 -m pip install -r requirements.txt && make ssb
 ```
 
-Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It takes about 63 minutes on 8 cores:
+Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It took 63 minutes on 8 cores at commit 1594d22:
 
 ```
 bash .ci/run
@@ -96,23 +100,24 @@ The sign-off runs also plant the faults in `tests/faults/` on copies of the proj
 
 ## Run time
 
-Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit b33c016, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs: the job at commit a0e7391, with the same netlists, took 12.9 CPU minutes for ssb at typical against 15.7 here. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
+Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit 1594d22, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs: the job at commit b33c016, with the same whole-circuit netlists, took 15.7 CPU minutes for ssb at typical against 13.8 here. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
 
 | Bench | Simulated | typ | slow | fast |
 |---|---|---|---|---|
-| ssb | 72.3 ns, whole circuit | 15.7 | 15.0 | 18.5 |
-| fullcode | 72.3 ns, whole circuit | 15.7 | 15.2 | 17.9 |
-| leak | 126.1 ns, whole circuit | 23.3 | 22.2 | 27.4 |
-| stress | 75.5 ns, whole circuit | 14.5 | 13.9 | 17.1 |
-| quad | 12 ns, clock core with the array | 3.2 | 3.1 | 3.5 |
-| cell | 25.8 ns, array alone | 5.3 | 4.8, stopped with no pulse | 5.5 |
-| phase | 17 ns, clock core, one data_delay and the kit buffers | 1.2 | 0.9 | 1.1 |
-| load | AC, array at full code | 0.1 | not run | not run |
-| ssb, 8 mismatch samples at typ | 72.3 ns each | 13.5 to 15.7 each | | |
-| phase with the planted fault | 17 ns | 1.3 | 1.0 | 1.3 |
-| quad_core, extracted clock core with the array (`signoff/clock_core.toml`) | 12 ns | 3.3 | 2.8, stopped with no edge | 3.3 |
+| ssb | 72.3 ns, whole circuit | 13.8 | 13.3 | 16.3 |
+| fullcode | 72.3 ns, whole circuit | 14.0 | 12.8 | 15.6 |
+| leak | 126.1 ns, whole circuit | 23.5 | 22.6 | 27.7 |
+| stress | 75.5 ns, whole circuit | 13.8 | 13.3 | 16.9 |
+| codes | 44.5 ns, array with the balun and the LO buffers | 7.3 | 7.0 | 6.9 |
+| quad | 12 ns, clock core with the array | 2.8 | 3.1 | 2.9 |
+| cell | 25.3 ns, four measured and six idle cells | 3.6 | 3.2 | 4.1 |
+| phase | 41 ns, clock core, one data_delay and the kit buffers | 2.0 | 1.8 | 2.5 |
+| load | AC, array at full code | under 0.25 | not run | not run |
+| ssb, 8 mismatch samples at typ | 72.3 ns each | 13.8 to 14.2 each | | |
+| phase with the planted fault | 41 ns | 2.7 | 2.5 | 3.0 |
+| quad_core, extracted clock core with the array (`signoff/clock_core.toml`) | 12 ns | 3.5 | 3.3, stopped with no edge | 3.8 |
 
-The whole CI job ran 36 ngspice runs in 62.5 minutes of wall time and 371 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,500, and a whole-circuit run at typical costs 13 to 16 CPU minutes against the budget of 14 (R30 of `doc/design_review.rst`). `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs.
+The whole CI job ran 39 ngspice runs in 63.3 minutes of wall time and about 382 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,300, and a whole-circuit run at typical costs 13 to 14 CPU minutes. `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs. Neither `make crossings` nor the cell part of `make mismatch` has been run with the short-deck cell bench.
 
 ## Files
 
@@ -122,7 +127,7 @@ The whole CI job ran 36 ngspice runs in 62.5 minutes of wall time and 371 CPU mi
 | layout/ | The clock core's layout script, its KLayout device maker and its plot |
 | benches/ | ngspice testbenches, the balun model, the logic front end and its code tables |
 | rtl/ | Sign-magnitude retiming and thermometer decode |
-| model/ | Spectrum measurement and plot |
+| model/ | Spectrum measurement and plot, the cell bench's phasors and the array model |
 | sizing/ | ngspice sweeps and the tables they write, and a study of a cell with the 25 % product in its power stage |
 | signoff/ | Locked limits, configuration, open list |
 | tests/ | Tests of the project's own code, and the planted faults |

@@ -25,7 +25,7 @@ metered-iq-txdac is one driver bank of a Cartesian RF-DAC at 2.45 GHz in IHP SG1
 
 ## Device voltage
 
-The stress testbench reports the largest voltage across any terminal pair of every power-stage MOS and every coupling, shunt and decoupling capacitor, over the worst codes and full-amplitude sign changes. The quad testbench bounds every clock-core device by the spread of all core nets. The cell drivers and the data_delay replicas are not measured yet. At the fast corner the supply is 1.32 V itself, so every drain that leaves its rail exceeds the limit there (`doc/device_voltage.md`).
+The stress testbench reports the largest voltage across any terminal pair of every power-stage MOS and every coupling, shunt and decoupling capacitor, over the worst codes and full-amplitude sign changes. The quad testbench reads every clock-core MOS across its own terminal pairs, and the cell testbench every device of its four measured cells (weights 8, 4, 2 and 1) in the same way. The data_delay replicas are not measured yet. At the fast corner the supply is 1.32 V itself, so every drain that leaves its rail exceeds the limit there (`doc/device_voltage.md`).
 
 ## Load
 
@@ -33,4 +33,4 @@ With the array held at full code, the load bench (`signoff sim signoff/txdac.tom
 
 ## Results
 
-The measured figures, with the run that made each one, are in the README. Every figure so far comes from schematic simulation. The clock core is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+The measured figures, with the run that made each one, are in the README. Every figure in it comes from schematic simulation. The clock core is drawn, but its extraction misses the quad row, so no figure of the whole circuit comes from an extracted layout, and the real-number model is not built yet.
