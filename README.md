@@ -117,7 +117,7 @@ Each ngspice run is one thread. The CPU minutes below were read from the process
 | phase with the planted fault | 41 ns | 2.7 | 2.5 | 3.0 |
 | quad_core, extracted clock core with the array (`signoff/clock_core.toml`) | 12 ns | 3.5 | 3.3, stopped with no edge | 3.8 |
 
-The whole CI job ran 39 ngspice runs in 63.3 minutes of wall time and about 382 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,300, and a whole-circuit run at typical costs 13 to 14 CPU minutes. `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs. Neither `make crossings` nor the cell part of `make mismatch` has been run with the short-deck cell bench.
+The whole CI job ran 39 ngspice runs in 63.3 minutes of wall time and about 382 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,300, and a whole-circuit run at typical costs 13 to 14 CPU minutes. `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs. `make crossings CROSSING_BENCHES=cell` and the cell part of `make mismatch` ran the short-deck cell bench in about 4 CPU minutes a run (`doc/crossed_corners.md`, `doc/image_mismatch.md`).
 
 ## Files
 

@@ -62,3 +62,18 @@ The cell bench (all four sign states, both edges, LO edges picked from the suppl
 At ss_cold and ss_passives_bcs no single 25 % pulse reaches the bottom plate of the weight-8 cell X0, and the bench stops at its first single-pulse window, as it does at the slow corner. The chain was not plotted at these crossings. At ff_hot_low (fast MOS at 1.08 V and 85 C) and at ff_passives_wcs the cell bench runs through and misses the same rows as at the locked corners, at ff_hot_low by about as much as at typical. The ff_hot_low column comes from a rerun after the bench's check for a pulse outside its segment was mended. The first run stopped there on a live merged pulse (`doc/cell_pulse_width.md`). The ss crossings stopped at the first single-pulse window under both versions of the check. The divider divides well above the 4.9 GHz clock at every crossing.
 
 The cell's failures at the crossings follow from its pulse chain (`doc/cell_pulse_width.md`, `doc/cell_local_pulses.md`) and are listed in `signoff/pending` under crossing_cell_ss and crossing_cell_ff_hot_low. The earlier cell bench, with one sign state and the leading edges only, gave a width error of 23.7 ps at ff_hot_low and 5.7 ps at ff_passives_wcs, and no pulse at the two ss crossings.
+
+## Short-deck cell bench
+
+The short-deck cell bench (`doc/cell_bench.md`) ran at the four crossings with `make crossings CROSSING_BENCHES=cell` (plain ngspice, schematic, first cell, the cell bench's post script run on each record).
+
+| Figure | Limit | ss_cold | ff_hot_low | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|---|---|
+| C-IMD3 of the array model, dBc | at most -43 | **-3.0** | **-29.6** | **-3.0** | **-31.7** |
+| Image of the array model, dBc | | -54.9 | -61.2 | -54.6 | -65.7 |
+| Q against I beyond a quarter period, ps | at most 0.3 | **59.8** | 0.04 | **52.5** | 0.008 |
+| Per-unit phase spread, ps | at most 10 | **43.6** | **29.8** | **44.8** | **19.4** |
+| Device voltage, four measured cells, V | at most 1.32 | **1.615** | **1.490** | **1.557** | **1.815** |
+| Array supply, I alone / both on, mW (estimate) | | 2.4 / 23.8 | 21.4 / 23.8 | 2.3 / 22.2 | 36.3 / 38.6 |
+
+At both ss crossings the plotted plate differences of weights 8 and 1 stay flat in every window with one bit on, apart from a lone pulse at two of the sign changes, and swing fully with both bits on, as at the slow corner. At the two ff crossings the single pulses reach the plates and the figures lie near those of typical and fast.

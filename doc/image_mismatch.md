@@ -6,7 +6,7 @@ The `image_mismatch` row runs the ssb bench on eight fixed-seed mismatch samples
 
 `make mismatch` runs `benches/mismatch.py`, which runs the quad bench (and then the cell bench) on the kit's mismatch libraries at typical with seeds 1 to 8, as signoff writes a sample. In each gate group's runs only that group's MOS carry mismatch: the script copies the block files and draws every other MOS with `mm_ok=0`. Each run's image is that of ideal switches driven by the lines' edges in each sign state, because a cell's P side is high for ip.qn and ip.qp and its N side for in.qp and in.qn, so each pulse runs from the later rising edge to the earlier falling edge of two lines. A quadrature error dt then gives exactly pi dt / T, as the unit test checks. The rms image is taken over every sign state and seed and the worst image is the worst state of any seed. The ssb record averages its image over the four states, so its samples fall between the two.
 
-The table comes from the quad part of `make mismatch` on the first clock core (plain ngspice, schematic, 8 seeds). Shares are of the mean image power with every group drawn. The cell part of the target was not run for this note, because the first cell has no a and b paths to compare.
+The table comes from the quad part of `make mismatch` on the first clock core (plain ngspice, schematic, 8 seeds). Shares are of the mean image power with every group drawn. The cell part of the target is in section Cells under mismatch below.
 
 | Group | rms quad_err_ps | rms duty_err_pct | rms iq_duty_diff_pct | rms image, dBc | worst image, dBc | share of the image power |
 |---|---|---|---|---|---|---|
@@ -43,3 +43,20 @@ The rms image of -33.6 dBc is an equivalent quadrature error of about 2.7 ps, ag
 ## Fix
 
 Not found, after attempts A to E. A next attempt must shorten the path (fewer stages between the divider and the lines, for example a selector that switches the divider's buffered outputs in one stage rather than a NAND2 and a NAND4 in series) and be judged on more than eight seeds of the quad bench before the ssb samples.
+
+## Cells under mismatch
+
+The cell part of `make mismatch` runs the short-deck cell bench (`doc/cell_bench.md`) with every device drawn, seeds 1 to 8, and its post script on each record (plain ngspice, schematic, first cell, typical).
+
+| Seed | Cell C-IMD3 estimate, dBc | Image of the array model, dBc | Q against I beyond a quarter period, worst cell, ps | Per-unit phase spread, ps |
+|---|---|---|---|---|
+| 1 | -30.6 | -52.1 | 4.00 | 27.9 |
+| 2 | -29.2 | -42.0 | 1.85 | 27.6 |
+| 3 | -30.0 | -39.6 | 1.55 | 26.6 |
+| 4 | -28.6 | -50.2 | 1.06 | 28.9 |
+| 5 | -30.4 | -43.0 | 2.35 | 34.9 |
+| 6 | -31.3 | -43.7 | 1.63 | 31.8 |
+| 7 | -29.0 | -41.2 | 1.68 | 31.8 |
+| 8 | -29.2 | -43.8 | 1.89 | 28.8 |
+
+Without mismatch the same bench reads 0.03 ps and an image of -61.9 dBc. Each measured cell's own devices move its I-to-Q phase by 1 to 4 ps, because the I pulse of a side and its Q pulse pass different NAND3 gates. The bench holds one cell of each weight, so its image of -40 to -52 dBc weighs every cell as the array model does. In the array the seven weight-8 cells draw independently and average, so the array's own share of the ssb image is smaller, which the 1 % share of the array group on the quad bench's lines does not show, because that bench reads the lines alone.
