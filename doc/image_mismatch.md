@@ -59,4 +59,4 @@ The cell part of `make mismatch` runs the short-deck cell bench (`doc/cell_bench
 | 7 | -29.0 | -41.2 | 1.68 | 31.8 |
 | 8 | -29.2 | -43.8 | 1.89 | 28.8 |
 
-Without mismatch the same bench reads 0.03 ps and an image of -61.9 dBc. Each measured cell's own devices move its I-to-Q phase by 1 to 4 ps, because the I pulse of a side and its Q pulse pass different NAND3 gates. The bench holds one cell of each weight, so its image of -40 to -52 dBc weighs every cell as the array model does. In the array the seven weight-8 cells draw independently and average, so the array's own share of the ssb image is smaller, which the 1 % share of the array group on the quad bench's lines does not show, because that bench reads the lines alone.
+Without mismatch the same bench reads 0.03 ps and an image of -61.9 dBc. Each measured cell's own devices move its I-to-Q phase by 1 to 4 ps, because the I pulse of a side and its Q pulse pass different NAND3 gates. The bench holds one cell of each weight, so its image of -40 to -52 dBc weighs every cell as the array model does. In the array the seven weight-8 cells draw independently, so their skews should partly average, but no run has split the ssb image into its clock-core and cell parts. The quad bench's array group (1 % of the image power above) does not include this term, because that bench judges the lines' edges through ideal switches.
