@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import array_model
+import spectrum
 
 CARRIER_HZ = 2.45e9
 PERIOD_S = 1 / CARRIER_HZ
@@ -93,8 +94,10 @@ def sample(times, values, start, periods=MEASURED_PERIODS):
 
 def phasor(times, values, start, periods=MEASURED_PERIODS):
     """Fundamental at the carrier against absolute time, as the peak phasor of v = Re(X exp(j w t))."""
-    grid, sampled = sample(times, values, start, periods)
-    return complex(2 * np.mean(sampled * np.exp(-1j * OMEGA * grid)))
+    try:
+        return spectrum.fundamental(times, values, start, periods, POINTS_PER_PERIOD)
+    except spectrum.RecordError as error:
+        raise BenchError(str(error)) from None
 
 
 def phasor_table(times, columns):

@@ -170,7 +170,7 @@ def test_supply_scaled_to_the_array(tmp_path):
 def test_missing_window_fails(tmp_path):
     path = record(tmp_path / "cell_plates.txt", stop=STOP - 1.5 * PERIOD)
     times, columns = cell_phasors.read_record(path)
-    with pytest.raises(cell_phasors.BenchError, match="does not cover"):
+    with pytest.raises(cell_phasors.BenchError, match="short of"):
         cell_phasors.phasor_table(times, columns)
 
 
