@@ -58,7 +58,7 @@ The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, sche
 
 The cells are judged by the fundamental that each adds in every sign state. The cell bench (`doc/cell_bench.md`) drives four cells of weight 8, 4, 2 and 1 on a lumped top-plate load through the LO buffer's last stage and the array's line model, takes the phasors I, Q and B of every bottom plate in all four sign states, and puts them through the array model (`model/array_model.py`), which sums them over the 16 codes of the ssb record. The codes bench (`doc/codes_bench.md`) holds the same 16 codes on the whole array with the balun, so it adds the power stage under the full top-plate swing and the real line load. At typical the static codes read -29.0 dBc of C-IMD3 and the ssb -29.2 dBc, so nearly all of the ssb's C-IMD3 at typical is static. The 45-degree codes come out about 4.5 % stronger than the axis codes, a term of the power inverter's unequal pull-up and pull-down. A power PMOS of 5.43 um a unit instead of 4.3 um met the C-IMD3 row at typical (-32.4 dBc on the ssb), but it moved one mismatch sample of the image from -30.04 to -29.94 dBc, so it was taken back (`doc/power_inverter_balance.md`). A cell built on carrier and select chains that meet in a NAND2 pre-driver was sized 21 times within 70 MOS, and its best read -18.6, -24.4 and -21.3 dBc on the cell bench, so the array keeps the first cell (`doc/cell_fundamental.md`).
 
-Both sign bits leave the logic on one baseband edge, so one channel's sign changes land in the middle of a pulse, and the phase bench finds a pulse cut or lengthened by up to 214 ps on some line after every change. Three ways of retiming each sign bit on its own LO edge were tried, and none landed every change inside its clean quarter at all three corners (`doc/sign_retiming.md`).
+Both sign bits leave the logic on one baseband edge, so one channel's sign changes land in the middle of a pulse, and the phase bench finds a line pulse cut or lengthened after every one of its eight changes, by 34 to 205 ps at typical and up to 214 ps at slow. Three ways of retiming each sign bit on its own LO edge were tried, and none landed every change inside its clean quarter at all three corners (`doc/sign_retiming.md`).
 
 ## Clock core layout
 
