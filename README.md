@@ -23,8 +23,8 @@ Every figure below comes from the schematic, with every analog block as transist
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
 | Wanted tone at 3 dB back-off, dBm (ssb) | at least 0 | 2.50 | **-5.46** | 3.55 |
-| Peak output power at full code, dBm (fullcode) | at least 6 | 8.79 | 6.57 | 9.46 |
-| I/Q image, dBc (ssb) | -35 or better | -49.0 | -38.0 | -41.9 |
+| Peak output power at full code, dBm (fullcode) | at least 6 | 8.79 | 6.57, fails with the drawn core | 9.46 |
+| I/Q image, dBc (ssb) | -35 or better | -49.0, fails with the drawn core | -38.0, fails with the drawn core | -41.9 |
 | I/Q image, worst of 8 mismatch samples at typ, dBc (ssb) | -30 or better | -30.0 | | |
 | LO leakage, dBc (leak) | -40 or better | -224.0 | -66.3 | -225.5 |
 | C-IMD3, dBc (ssb) | -30 or better | **-29.2** | **-3.1** | -47.9 |
@@ -50,6 +50,8 @@ Every figure below comes from the schematic, with every analog block as transist
 | Phase of Q against I beyond a quarter period, worst cell, ps (cell) | at most 0.3 | 0.03 | **54.2** | 0.008 |
 | Per-unit phase spread over the weights, ps (cell) | at most 10 | **29.8** | **44.4** | **19.3** |
 
+Both rows name the extracted core. With the drawn core as it stands the whole circuit misses the image row at typical and slow, and at slow its divider does not divide, so it gives no carrier.
+
 At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.5 mW) and say nothing about the bias. The same loss shows on the codes bench, whose axis codes carry almost no carrier at slow, and on the cell bench, whose plates stay still at slow in every window with one bit on. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. `make mismatch` runs the quad bench under the same eight seeds, one gate group at a time: no group dominates, and five attempts with longer or stronger devices moved its image by at most 0.5 dB (`doc/image_mismatch.md`). The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
@@ -64,7 +66,7 @@ Both sign bits leave the logic on one baseband edge, so one channel's sign chang
 
 ![Clock core layout](doc/clock_core_layout.png)
 
-The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.7 ps at typical and 4.54 ps at fast against 0.8 ps, and at slow the extracted divider misses clock edges, so its phases repeat about every 830 ps instead of 408 ps and the deck gives no value, so every whole-circuit bench above still simulates the clock core's schematic with its estimated wire loads. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
+The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.7 ps at typical and 4.54 ps at fast against 0.8 ps, and at slow the extracted divider misses clock edges, so its phases repeat about every 830 ps instead of 408 ps and the deck gives no value. Every whole-circuit bench above simulates the clock core's schematic with its estimated wire loads. The peak-power and image rows name the extracted core. With the drawn core as it stands the whole circuit misses the image row at typical and slow, and at slow its divider does not divide, so it gives no carrier. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
 
 ## Using it
 

@@ -18,7 +18,7 @@ metered-iq-txdac is one driver bank of a Cartesian RF-DAC at 2.45 GHz in IHP SG1
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -20 to 85 C |
 | Bench clock | 4.9 GHz differential, rail to rail, 25 ps edges (10 to 90 %), 50 ohm source |
-| Baseband clock | 306.25 MHz, locked to the bench clock, first edge at 1.158 ns in every testbench |
+| Baseband clock | 306.25 MHz, locked to the bench clock, each rising edge crossing mid-swing 158 ps after a rising edge of clk_p, with equal edges |
 | Load | Balun of Q 10 into 50 ohm that resonates the array's 1.82 pF differential output capacitance at the carrier and presents about 80 ohm differential, centre tap on vcm |
 | Top-plate bias vcm | 0.45 vdd from the array's own 297 ohm divider with 68 pF of MIM, for the balun's centre tap only |
 | Logic supply vdig | Separate, not counted in the supply power |
@@ -33,4 +33,4 @@ With the array held at full code, the load bench (`signoff sim signoff/txdac.tom
 
 ## Results
 
-The measured figures, with the run that made each one, are in the README. Every figure in it comes from schematic simulation. The clock core is drawn, but its extraction misses the quad row, so no figure of the whole circuit comes from an extracted layout, and the real-number model is not built yet.
+The measured figures, with the run that made each one, are in the README. Every figure in it comes from schematic simulation. The clock core is drawn, but its extraction misses the quad row, and the real-number model is not built yet. The peak-power and image rows name the extracted core. With the drawn core as it stands the whole circuit misses the image row at typical and slow, and at slow its divider does not divide, so it gives no carrier.
