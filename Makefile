@@ -7,7 +7,7 @@ LEAK_SWITCH ?= 16
 STRESS_HOLD ?= 2
 CODES := $(addprefix $(BUILD)/codes/,ssb.txt fullcode.txt leak.txt stress.txt)
 
-.PHONY: all logic codes layout test signoff ssb divider tables crossings mismatch clean
+.PHONY: all logic codes layout test signoff ssb divider tables crossings startup mismatch clean
 
 all: logic codes
 
@@ -56,6 +56,13 @@ CROSSING_BENCHES ?= quad cell phase divider
 CROSSING_CORNERS ?= ss_cold ff_hot_low ss_passives_bcs ff_passives_wcs
 crossings: all
 	$(PYTHON) benches/crossings.py --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --out $(BUILD)/crossings
+
+# Power-up and held-state start of the clock core at each process corner and both ends of the supply and
+# temperature ranges, outside CI
+STARTUP_CORNERS ?= ss_cold slow ss_high_cold ss_high_hot tt_low_cold tt_low_hot tt_high_cold tt_high_hot \
+	ff_low_cold ff_hot_low fast ff_high_hot
+startup: all
+	$(PYTHON) benches/crossings.py --benches startup startup_held --corners $(STARTUP_CORNERS) --out $(BUILD)/startup
 
 # Quad and cell benches under mismatch, one gate group at a time, outside CI
 MISMATCH_SEEDS ?= 8

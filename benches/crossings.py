@@ -18,6 +18,14 @@ CORNERS = {
     "ff_hot_low": {"mos": "ff", "res": "bcs", "cap": "bcs", "vdd": 1.08, "temp": 85},
     "ss_passives_bcs": {"mos": "ss", "res": "bcs", "cap": "bcs", "vdd": 1.08, "temp": 85},
     "ff_passives_wcs": {"mos": "ff", "res": "wcs", "cap": "wcs", "vdd": 1.32, "temp": -20},
+    "ss_high_cold": {"mos": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.32, "temp": -20},
+    "ss_high_hot": {"mos": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.32, "temp": 85},
+    "tt_low_cold": {"mos": "tt", "res": "typ", "cap": "typ", "vdd": 1.08, "temp": -20},
+    "tt_low_hot": {"mos": "tt", "res": "typ", "cap": "typ", "vdd": 1.08, "temp": 85},
+    "tt_high_cold": {"mos": "tt", "res": "typ", "cap": "typ", "vdd": 1.32, "temp": -20},
+    "tt_high_hot": {"mos": "tt", "res": "typ", "cap": "typ", "vdd": 1.32, "temp": 85},
+    "ff_low_cold": {"mos": "ff", "res": "bcs", "cap": "bcs", "vdd": 1.08, "temp": -20},
+    "ff_high_hot": {"mos": "ff", "res": "bcs", "cap": "bcs", "vdd": 1.32, "temp": 85},
     "typ": {"mos": "tt", "res": "typ", "cap": "typ", "vdd": 1.20, "temp": 27},
     "slow": {"mos": "ss", "res": "wcs", "cap": "wcs", "vdd": 1.08, "temp": 85},
     "fast": {"mos": "ff", "res": "bcs", "cap": "bcs", "vdd": 1.32, "temp": -20},
@@ -30,13 +38,15 @@ BENCHES = {
     "cell": "benches/cell.spice",
     "phase": "benches/phase.spice",
     "divider": "benches/divider.spice",
+    "startup": "benches/startup.spice",
+    "startup_held": "benches/startup_held.spice",
 }
 
 # Options that signoff/txdac.toml gives every run
 OPTIONS = ".option seed=1 method=gear klu"
 
 # Post scripts that take a bench's figures from what its deck wrote
-POSTS = {"cell": "model/cell_phasors.py"}
+POSTS = {"cell": "model/cell_phasors.py", "startup": "benches/startup.py", "startup_held": "benches/startup.py --runs held"}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -140,7 +150,8 @@ def run(bench, corner_name, out):
         problems.append(f"ngspice exit code {result.returncode}")
     output = result.stdout
     if bench in POSTS and result.returncode == 0:
-        post = subprocess.run([sys.executable, str(ROOT / POSTS[bench]), "--dir", str(folder)], cwd=ROOT,
+        script, *options = POSTS[bench].split()
+        post = subprocess.run([sys.executable, str(ROOT / script), *options, "--dir", str(folder)], cwd=ROOT,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         (folder / "post.log").write_text(post.stdout)
         output += post.stdout

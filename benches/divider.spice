@@ -28,9 +28,6 @@ Rclkn clkn_src clk_n 50
 Xdiv vdd vss clk_p clk_n lo0 lo90 lo180 lo270 divider
 Xsel vdd vss lo0 lo90 lo180 lo270 vss vss ip qp in qn phase_selector
 
-* Break the start-up symmetry
-.ic v(xdiv.mp)=0.3
-
 .control
 set num_threads=1
 pre_osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
@@ -45,7 +42,8 @@ foreach fghz 4.0 4.25 4.5 4.75 5.0 5.25 5.5 5.75 6.0 6.25 6.5 6.75 7.0 7.25 7.5 
   alterparam fclk = $&fhz
   reset
   let tclk = 1e-9 / $fghz
-  let tsettle = 150e-12 + 12 * tclk
+  * Settle past the divider's start, about 2 ns after the supply at slow, then 12 clock periods
+  let tsettle = 3e-9 + 12 * tclk
   let tstop = tsettle + 14 * tclk
   let tmax = tclk / 40
   tran 0.5p $&tstop 0 $&tmax

@@ -78,9 +78,6 @@ xdi0 vdd 0 ti0 di0 data_delay
 xwi0 di0 0 cparasitic c=20f
 xcdi0 vdd 0 di0 phase_cell_load cells=1
 
-* Break the divider's symmetry so that its start does not rest on rounding
-.ic v(xcore.xdiv.mp)=0.4
-
 .control
 set num_threads=1
 set xtrtol=7

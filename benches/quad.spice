@@ -20,9 +20,9 @@ Vclkn clkn_src 0 PULSE({vdd} 0 150p {tramp} {tramp} {0.5/fclk-tramp} {1/fclk})
 Rclkp clkp_src clk_p 50
 Rclkn clkn_src clk_n 50
 
-* Sign states 00, 10, 01, 11 in turn, 3 ns each, through kit buffers
-Vsign_i sign_i_src 0 PWL(0 0 3n 0 3.02n {vdig} 6n {vdig} 6.02n 0 9n 0 9.02n {vdig})
-Vsign_q sign_q_src 0 PWL(0 0 6n 0 6.02n {vdig})
+* Sign states 00 for 4 ns, so the divider has started, then 10, 01 and 11 for 3 ns each, through kit buffers
+Vsign_i sign_i_src 0 PWL(0 0 4n 0 4.02n {vdig} 7n {vdig} 7.02n 0 10n 0 10.02n {vdig})
+Vsign_q sign_q_src 0 PWL(0 0 7n 0 7.02n {vdig})
 Xbuf_sign_i sign_i sign_i_src vdig vss sg13g2_buf_4
 Xbuf_sign_q sign_q sign_q_src vdig vss sg13g2_buf_4
 
@@ -38,9 +38,6 @@ Xarr vdd vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 Xbal outp outn vcm rf balun
 Rload rf 0 50
 
-* Break the start-up symmetry
-.ic v(xcore.xdiv.mp)=0.3
-
 * Every clock-core net, saved for the device voltage
 .include quad_core_saves.spice
 
@@ -48,7 +45,7 @@ Rload rf 0 50
 set num_threads=1
 save v(vdd) v(xarr.ip_end) v(xarr.qp_end) v(xarr.in_end) v(xarr.qn_end) v(xcore.lo0) v(xcore.lo180) vdd_core#branch
 
-tran 1p 12n 0 5p
+tran 1p 13n 0 5p
 echo quad: transient done
 
 let period = 2 / 4.9e9
@@ -70,7 +67,7 @@ if div_start_ns > 3
 end
 
 * Supply power over the last state
-meas tran supply_current avg vdd_core#branch from=10.0n to=11.632653n
+meas tran supply_current avg vdd_core#branch from=11.0n to=12.632653n
 let core_supply_mw = -supply_current * vsup * 1e3
 echo core_supply_mw = $&core_supply_mw
 
@@ -88,7 +85,7 @@ let state_index = 0
 
 foreach state 00 10 01 11
   * Measure late in the state, because the edges still drift for a few LO periods after a sign change
-  let window = 2.2e-9 + 3e-9 * state_index
+  let window = 3.2e-9 + 3e-9 * state_index
 
   foreach line ip qp in qn
     let rise_{$line} = -1

@@ -36,5 +36,3 @@ xdut vdd 0 clk_p clk_n sign_i sign_q ti0 ti1 ti2 ti3 ti4 ti5 ti6 tq0 tq1 tq2 tq3
 xbalun outp outn vcm rf balun
 rload rf 0 50
 
-* Break the divider's symmetry so that its start does not rest on rounding
-.ic v(xdut.xcore.xdiv.mp)=0.4

@@ -90,11 +90,11 @@ later part, the table says so and the part stands in ``signoff/pending``.
      - ``tests/test_spectrum.py`` and the ``peak_power``, ``supply_power`` and
        ``lo_leakage`` rows.
    * - R10
-     - From an all-zero start the divider is symmetric and its start rests on rounding.
-     - Can fail function at a corner
-     - An initial condition on one master-latch node in every deck.
-     - ``div_start_ns`` in every whole-circuit bench at every corner (rows
-       ``div_start_*``).
+     - A power-up leaves both latch halves equal, which the loop keeps at slow. Decks hid
+       it with an initial condition.
+     - Blocks every row at slow
+     - Keepers 0.5/1.2 um, one 1 % wider. No deck sets an initial condition.
+     - Rows ``startup_*`` and ``div_start_*`` (``doc/divider_start.md``).
    * - R11
      - At codes such as (63, 1) and (62, 62) a small cell sits at a rail while the top
        plate swings, and the fast corner's rail is itself 1.32 V.

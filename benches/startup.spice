@@ -1,0 +1,55 @@
+startup: clock core powered up from 0 V with no initial condition, two supply ramps
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/clock_core.spice
+
+.param lo_period={1/2.45e9}
+.param clk_period={lo_period/2}
+.param clk_edge=31.25p
+
+* Supply ramp time and clock start, changed between the two power-ups below
+.param ramp=1n clock_start=1n
+
+* Supplies from 0 V
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vdig vdig 0 pwl(0 0 {ramp} {vdig})
+
+* Bench clock through 50 ohm, 25 ps 10-90 % edges
+vclk_p clk_p_source 0 pulse(0 {vdd} {clock_start} {clk_edge} {clk_edge} {clk_period/2-clk_edge} {clk_period})
+rclk_p clk_p_source clk_p 50
+vclk_n clk_n_source 0 pulse({vdd} 0 {clock_start} {clk_edge} {clk_edge} {clk_period/2-clk_edge} {clk_period})
+rclk_n clk_n_source clk_n 50
+
+* Signs held at 0 through kit buffers on vdig
+xbuf_sign_i sign_i 0 vdig 0 sg13g2_buf_4
+xbuf_sign_q sign_q 0 vdig 0 sg13g2_buf_4
+
+* Clock core
+xcore vdd 0 clk_p clk_n sign_i sign_q ip qp in qn clock_core
+
+* LO lines, 110 fF each in three sections
+.include startup_lines.spice
+xlip ip 0 startup_line
+xlqp qp 0 startup_line
+xlin in 0 startup_line
+xlqn qn 0 startup_line
+
+.control
+set num_threads=1
+save v(vdd) v(xcore.lo0) v(ip) v(qp) v(in) v(qn)
+
+* Supplies in 1 ns, clock from 1 ns
+tran 1p 8n 0 5p
+echo startup: ramp transient done
+wrdata startup_ramp.txt v(vdd) v(xcore.lo0) v(ip) v(qp) v(in) v(qn)
+
+* Supply in 100 ps under a running clock
+alterparam ramp=100p
+alterparam clock_start=0
+reset
+tran 1p 8n 0 5p
+echo startup: step transient done
+wrdata startup_step.txt v(vdd) v(xcore.lo0) v(ip) v(qp) v(in) v(qn)
+quit 0
+.endc
+.end

@@ -41,7 +41,10 @@ Every figure below comes from the schematic, with every analog block as transist
 | Data change against mid-pulse, ps (ssb) | within 25 | -6.8 | -5.3 | 4.1 |
 | Data change against mid-pulse, ps (phase) | within 25 | -5.7 | -3.8 | 4.7 |
 | LO pulse width after a sign change against a clean change, worst, ps (phase) | at most 5 | **204.8** | **214.3** | **102.6** |
-| Divider start, ns (ssb, fullcode, leak, stress) | at most 3 | 0.87 | 0.98 | 0.81 |
+| Divider start after power-up, 1 ns supply ramp with the clock from 1 ns, and 100 ps ramp under a running clock, ns (startup) | at most 3 | 2.03, 1.24 | 2.94, 2.15 | 1.56, 0.77 |
+| LO period over the last 2 ns after each power-up, also at typical with 1.08 V and on 8 mismatch samples at each, ps (startup) | 404.08 to 412.24 | 408.16 | 408.16 | 408.16 |
+| LO period from both halves of each latch equal, ps (startup_held) | 404.08 to 412.24 | 408.16 | 408.16 | 408.16 |
+| Divider start, lo0 against lo180, ns (ssb, fullcode, leak, stress) | at most 3 | 0.87 | 0.98 | 0.81 |
 | Quadrature error, ps (quad) | at most 0.8 | 0.49 | 0.26 | 0.22 |
 | LO duty error, % (quad) | at most 0.5 | 0.32 | 0.26 | 0.08 |
 | I against Q duty, % (quad) | at most 0.2 | 0.18 | 0.08 | 0.04 |
@@ -56,7 +59,7 @@ At typical and fast the zero-code carrier lies at the simulator's numerical floo
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
-The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, schematic), whose figures the later jobs repeat. The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The divider divides up to 6.0 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock.
+The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, schematic), whose figures the later jobs repeat. The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The divider divides up to 5.75 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. It starts from a power-up with no reset and no initial condition: the startup benches power the clock core up from 0 V twice, and start it from the state in which both halves of each latch are equal, which the first divider kept at slow (`doc/divider_start.md`).
 
 The cells are judged by the fundamental that each adds in every sign state. The cell bench (`doc/cell_bench.md`) drives four cells of weight 8, 4, 2 and 1 on a lumped top-plate load through the LO buffer's last stage and the array's line model, takes the phasors I, Q and B of every bottom plate in all four sign states, and puts them through the array model (`model/array_model.py`), which sums them over the 16 codes of the ssb record. The codes bench (`doc/codes_bench.md`) holds the same 16 codes on the whole array with the balun, so it adds the power stage under the full top-plate swing and the real line load. At typical the static codes read -29.0 dBc of C-IMD3 and the ssb -29.2 dBc, so nearly all of the ssb's C-IMD3 at typical is static. The 45-degree codes come out about 4.5 % stronger than the axis codes, a term of the power inverter's unequal pull-up and pull-down. A power PMOS of 5.43 um a unit instead of 4.3 um met the C-IMD3 row at typical (-32.4 dBc on the ssb), but it moved one mismatch sample of the image from -30.04 to -29.94 dBc, so it was taken back (`doc/power_inverter_balance.md`). A cell built on carrier and select chains that meet in a NAND2 pre-driver was sized 21 times within 70 MOS, and its best read -18.6, -24.4 and -21.3 dBc on the cell bench, so the array keeps the first cell (`doc/cell_fundamental.md`).
 
@@ -86,7 +89,7 @@ bash .ci/run
 
 The sign-off runs also plant the faults in `tests/faults/` on copies of the project. A data_delay line resistor drawn a tenth as long must fail the phase bench's data_phase_short row, and a ground shield drawn over the in and qn lines of the clock core's layout must fail its LVS.
 
-`make layout` draws the clock core into `build/layout/clock_core.gds` (`doc/clock_core_layout.md`). `make divider` runs the divider sweep at the slow corner, `make crossings` runs the block benches at the crossed corners outside CI (`doc/crossed_corners.md`), `make mismatch` runs the quad and cell benches under mismatch by gate group (`doc/image_mismatch.md`), and `make tables` remakes the sizing tables in `sizing/tables`.
+`make layout` draws the clock core into `build/layout/clock_core.gds` (`doc/clock_core_layout.md`). `make divider` runs the divider sweep at the slow corner, `make startup` runs both startup benches at each process corner with both ends of the supply and temperature ranges (`doc/divider_start.md`), `make crossings` runs the block benches at the crossed corners outside CI (`doc/crossed_corners.md`), `make mismatch` runs the quad and cell benches under mismatch by gate group (`doc/image_mismatch.md`), and `make tables` remakes the sizing tables in `sizing/tables`.
 
 ## Ports
 
@@ -111,9 +114,11 @@ Each ngspice run is one thread. The CPU minutes below were read from the process
 | leak | 126.1 ns, whole circuit | 23.5 | 22.6 | 27.7 |
 | stress | 75.5 ns, whole circuit | 13.8 | 13.3 | 16.9 |
 | codes | 44.5 ns, array with the balun and the LO buffers | 7.3 | 7.0 | 6.9 |
-| quad | 12 ns, clock core with the array | 2.8 | 3.1 | 2.9 |
+| quad | 13 ns, clock core with the array | 2.8 | 3.1 | 2.9 |
 | cell | 25.3 ns, four measured and six idle cells | 3.6 | 3.2 | 4.1 |
 | phase | 41 ns, clock core, one data_delay and the kit buffers | 2.0 | 1.8 | 2.5 |
+| startup, two power-ups, and on 8 mismatch samples at each corner and at typical with 1.08 V | 2 x 8 ns, clock core and line loads | about 0.6 each | | |
+| startup_held | 8 ns, clock core and line loads | about 0.35 | | |
 | load | AC, array at full code | under 0.25 | not run | not run |
 | ssb, 8 mismatch samples at typ | 72.3 ns each | 13.8 to 14.2 each | | |
 | phase with the planted fault | 41 ns | 2.7 | 2.5 | 3.0 |
