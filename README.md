@@ -18,50 +18,51 @@ The clock core (divider, phase selector and LO buffers) makes four 50% LO phases
 
 ## Results
 
-Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit 1594d22). The whole-circuit figures equal those of the CI job at commit b33c016, because the whole circuit's netlist has not changed since. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
+Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit a366de2). A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
 
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
-| Wanted tone at 3 dB back-off, dBm (ssb) | at least 0 | 2.50 | **-5.46** | 3.55 |
-| Peak output power at full code, dBm (fullcode) | at least 6 | 8.79 | 6.57, fails with the drawn core | 9.46 |
-| I/Q image, dBc (ssb) | -35 or better | -49.0, fails with the drawn core | -38.0, fails with the drawn core | -41.9 |
-| I/Q image, worst of 8 mismatch samples at typ, dBc (ssb) | -30 or better | -30.0 | | |
-| LO leakage, dBc (leak) | -40 or better | -224.0 | -66.3 | -225.5 |
-| C-IMD3, dBc (ssb) | -30 or better | **-29.2** | **-3.1** | -47.9 |
+| Wanted tone at 3 dB back-off, dBm (ssb) | at least 0 | 2.50 | **-5.46** | 3.54 |
+| Peak output power at full code, dBm (fullcode) | at least 6 | 8.79 | 6.59, fails with the drawn core | 9.47 |
+| I/Q image, dBc (ssb) | -35 or better | -48.8, fails with the drawn core | -40.8, fails with the drawn core | -41.3 |
+| I/Q image, worst of 8 mismatch samples at typ, dBc (ssb) | -30 or better | -30.1 | | |
+| LO leakage, dBc (leak) | -40 or better | -228.4 | -65.3 | -223.5 |
+| C-IMD3, dBc (ssb) | -30 or better | **-29.0** | **-3.1** | -50.2 |
 | C-IMD3 of the 16 codes held, dBc (codes) | -36 or better | **-29.0** | **-2.8** | -63.7 |
-| Supply power at full code, mW (fullcode) | at most 50 at typ | 47.8 | 33.3 | 60.2 |
-| Supply power at I = +63, Q = 0, mW (leak) | at most 50 at typ | 41.9 | 11.5 | 54.1 |
-| Top-plate bias step, mV (leak) | at most 50 | 29.5 | 0.5 | 34.6 |
-| Top-plate bias ripple, mV (leak) | at most 50 | 18.2 | 0.2 | 22.6 |
+| Supply power at full code, mW (fullcode) | at most 50 at typ | 47.9 | 33.4 | 60.3 |
+| Supply power at I = +63, Q = 0, mW (leak) | at most 50 at typ | 41.9 | 11.6 | 54.1 |
+| Top-plate bias step, mV (leak) | at most 50 | 29.5 | 0.5 | 34.5 |
+| Top-plate bias ripple, mV (leak) | at most 50 | 18.1 | 0.2 | 22.6 |
 | Load phase at 2.45 GHz, degrees (load) | within 10 at typ | 0.0 | not run | not run |
-| Device voltage, power stage and array capacitors, V (stress) | at most 1.32 | **1.373** | 1.270 | **1.514** |
-| Device voltage, clock core, each device's own terminal pairs, V (quad) | at most 1.32 | **1.510** | **1.358** | **1.628** |
+| Device voltage, power stage and array capacitors, V (stress) | at most 1.32 | **1.375** | 1.263 | **1.498** |
+| Device voltage, clock core, each device's own terminal pairs, V (quad) | at most 1.32 | **1.493** | **1.352** | **1.628** |
 | Device voltage, four measured cells, each device's own terminal pairs, V (cell) | at most 1.32 | **1.690** | **1.557** | **1.815** |
-| Sign lag at the cells, ps (ssb) | within 100 | 4.0 | 2.0 | 2.1 |
-| Data change against mid-pulse, ps (ssb) | within 25 | -6.8 | -5.3 | 4.1 |
-| Data change against mid-pulse, ps (phase) | within 25 | -5.7 | -3.8 | 4.7 |
-| LO pulse width after a sign change against a clean change, worst, ps (phase) | at most 5 | **204.8** | **214.3** | **102.6** |
+| Sign lag at the cells, ps (ssb) | within 100 | 4.2 | 2.1 | 1.6 |
+| Data change against mid-pulse, ps (ssb) | within 25 | -10.3 | -11.6 | 1.6 |
+| Data change against mid-pulse, ps (phase) | within 25 | -9.1 | -9.8 | 2.2 |
+| LO pulse width after a sign change against a clean change, worst, ps (phase) | at most 5 | **204.8** | **212.8** | **102.6** |
 | Divider start after power-up, 1 ns supply ramp with the clock from 1 ns, and 100 ps ramp under a running clock, ns (startup) | at most 3 | 2.03, 1.24 | 2.94, 2.15 | 1.56, 0.77 |
-| LO period over the last 2 ns after each power-up, also at typical with 1.08 V and on 8 mismatch samples at each, ps (startup) | 404.08 to 412.24 | 408.16 | 408.16 | 408.16 |
+| LO period over the last 2 ns after each power-up, nominal and on 8 mismatch samples, ps (startup) | 404.08 to 412.24 | 408.16 | 408.16 | 408.16 |
+| Divider start after power-up, worst of 8 mismatch samples, 1 ns and 100 ps ramps, ns (startup) | at most 3 | 1.83, 1.03 | 2.53, 2.15 | 1.56, 0.77 |
 | LO period from both halves of each latch equal, ps (startup_held) | 404.08 to 412.24 | 408.16 | 408.16 | 408.16 |
-| Divider start, lo0 against lo180, ns (ssb, fullcode, leak, stress) | at most 3 | 0.87 | 0.98 | 0.81 |
-| Quadrature error, ps (quad) | at most 0.8 | 0.49 | 0.26 | 0.22 |
-| LO duty error, % (quad) | at most 0.5 | 0.32 | 0.26 | 0.08 |
-| I against Q duty, % (quad) | at most 0.2 | 0.18 | 0.08 | 0.04 |
-| LO edge at the farthest cell, ps (quad) | at most 35 | 32.6 | **47.6** | 23.6 |
+| Divider start, lo0 against lo180, ns (ssb, fullcode, leak, stress) | at most 3 | 1.48 | 2.58 | 1.35 |
+| Quadrature error, ps (quad) | at most 0.8 | 0.31 | 0.27 | 0.24 |
+| LO duty error, % (quad) | at most 0.5 | 0.35 | 0.22 | 0.16 |
+| I against Q duty, % (quad) | at most 0.2 | 0.14 | 0.12 | 0.05 |
+| LO edge at the farthest cell, ps (quad) | at most 35 | 32.6 | **47.7** | 23.7 |
 | C-IMD3 of the array model from the cells' phasors, dBc (cell) | -43 or better | **-30.7** | **-3.0** | **-32.5** |
 | Phase of Q against I beyond a quarter period, worst cell, ps (cell) | at most 0.3 | 0.03 | **54.2** | 0.008 |
 | Per-unit phase spread over the weights, ps (cell) | at most 10 | **29.8** | **44.4** | **19.3** |
 
 Both rows name the extracted core. With the drawn core as it stands the whole circuit misses the image row at typical and slow, and at slow its divider does not divide, so it gives no carrier.
 
-At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.5 mW) and say nothing about the bias. The same loss shows on the codes bench, whose axis codes carry almost no carrier at slow, and on the cell bench, whose plates stay still at slow in every window with one bit on. The worst mismatch sample meets its row by 0.04 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. `make mismatch` runs the quad bench under the same eight seeds, one gate group at a time: no group dominates, and five attempts with longer or stronger devices moved its image by at most 0.5 dB (`doc/image_mismatch.md`). The stretch row for the image (-45 dBc at typical) reads -49.0 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
+At typical and fast the zero-code carrier lies at the simulator's numerical floor, because every cell holds its output and the P and N halves are exactly alike in the schematic. At slow no single 25 % pulse reaches a power inverter (`doc/slow_corner.md`), and at I = +63, Q = 0 every cell sends single pulses, so the supply power, top-plate step and ripple of the leak bench at slow come from an array that barely draws current (11.6 mW) and say nothing about the bias. The same loss shows on the codes bench, whose axis codes carry almost no carrier at slow, and on the cell bench, whose plates stay still at slow in every window with one bit on. The worst mismatch sample meets its row by 0.08 dB, inside the integration setting's possible 1.8 dB optimism, so the mismatch work still has to give it margin. `make mismatch` runs the quad bench under the same eight seeds, one gate group at a time: no group dominates, and five attempts with longer or stronger devices moved its image by at most 0.5 dB (`doc/image_mismatch.md`). The stretch row for the image (-45 dBc at typical) reads -48.8 dBc. The load bench runs at typical only, where its row holds; the same deck gave -7.6 degrees at slow and 10.5 at fast (`doc/balun_load.md`).
 
 ![Spectrum of the ssb bench at typical](doc/ssb_spectrum_typ.png)
 
 The spectrum above comes from the CI job at commit 06f94ad (ssb at typical, schematic), whose figures the later jobs repeat. The spur at -287 MHz is the baseband sample image at 306.25 MHz minus the tone, which the zero-order hold of the DAC leaves about 23 dB below the tone. The divider divides up to 5.75 GHz at the slow corner (`make divider`, schematic, `doc/divider_speed.md`), against the 4.9 GHz clock. It starts from a power-up with no reset and no initial condition: the startup benches power the clock core up from 0 V twice, and start it from the state in which both halves of each latch are equal, which the first divider kept at slow (`doc/divider_start.md`).
 
-The cells are judged by the fundamental that each adds in every sign state. The cell bench (`doc/cell_bench.md`) drives four cells of weight 8, 4, 2 and 1 on a lumped top-plate load through the LO buffer's last stage and the array's line model, takes the phasors I, Q and B of every bottom plate in all four sign states, and puts them through the array model (`model/array_model.py`), which sums them over the 16 codes of the ssb record. The codes bench (`doc/codes_bench.md`) holds the same 16 codes on the whole array with the balun, so it adds the power stage under the full top-plate swing and the real line load. At typical the static codes read -29.0 dBc of C-IMD3 and the ssb -29.2 dBc, so nearly all of the ssb's C-IMD3 at typical is static. The 45-degree codes come out about 4.5 % stronger than the axis codes, a term of the power inverter's unequal pull-up and pull-down. A power PMOS of 5.43 um a unit instead of 4.3 um met the C-IMD3 row at typical (-32.4 dBc on the ssb), but it moved one mismatch sample of the image from -30.04 to -29.94 dBc, so it was taken back (`doc/power_inverter_balance.md`). A cell built on carrier and select chains that meet in a NAND2 pre-driver was sized 21 times within 70 MOS, and its best read -18.6, -24.4 and -21.3 dBc on the cell bench, so the array keeps the first cell (`doc/cell_fundamental.md`).
+The cells are judged by the fundamental that each adds in every sign state. The cell bench (`doc/cell_bench.md`) drives four cells of weight 8, 4, 2 and 1 on a lumped top-plate load through the LO buffer's last stage and the array's line model, takes the phasors I, Q and B of every bottom plate in all four sign states, and puts them through the array model (`model/array_model.py`), which sums them over the 16 codes of the ssb record. The codes bench (`doc/codes_bench.md`) holds the same 16 codes on the whole array with the balun, so it adds the power stage under the full top-plate swing and the real line load. At typical the static codes read -29.0 dBc of C-IMD3 and the ssb -29.0 dBc, so nearly all of the ssb's C-IMD3 at typical is static. The 45-degree codes come out about 4.5 % stronger than the axis codes, a term of the power inverter's unequal pull-up and pull-down. A power PMOS of 5.43 um a unit instead of 4.3 um met the C-IMD3 row at typical (-32.4 dBc on the ssb), but it moved one mismatch sample of the image from -30.04 to -29.94 dBc, so it was taken back (`doc/power_inverter_balance.md`). A cell built on carrier and select chains that meet in a NAND2 pre-driver was sized 21 times within 70 MOS, and its best read -18.6, -24.4 and -21.3 dBc on the cell bench, so the array keeps the first cell (`doc/cell_fundamental.md`).
 
 Both sign bits leave the logic on one baseband edge, so one channel's sign changes land in the middle of a pulse, and the phase bench finds a line pulse cut or lengthened after every one of its eight changes, by 34 to 205 ps at typical and up to 214 ps at slow. Three ways of retiming each sign bit on its own LO edge were tried, and none landed every change inside its clean quarter at all three corners (`doc/sign_retiming.md`).
 
@@ -69,7 +70,7 @@ Both sign bits leave the logic on one baseband edge, so one channel's sign chang
 
 ![Clock core layout](doc/clock_core_layout.png)
 
-The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.7 ps at typical and 4.54 ps at fast against 0.8 ps, and at slow the extracted divider misses clock edges, so its phases repeat about every 830 ps instead of 408 ps and the deck gives no value. Every whole-circuit bench above simulates the clock core's schematic with its estimated wire loads. The peak-power and image rows name the extracted core. With the drawn core as it stands the whole circuit misses the image row at typical and slow, and at slow its divider does not divide, so it gives no carrier. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
+The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.4 ps at typical and 4.35 ps at fast against 0.8 ps. At slow the extracted divider does not halve the clock, each line staying high for 390 to 460 ps instead of 204 ps, and the deck stops in sign state 11 with no value. Every whole-circuit bench above simulates the clock core's schematic with its estimated wire loads. The peak-power and image rows name the extracted core. With the drawn core as it stands the whole circuit misses the image row at typical and slow, and at slow its divider does not divide, so it gives no carrier. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
 
 ## Using it
 
@@ -81,7 +82,7 @@ Run the main job, the single-sideband bench at typical, which prints its figures
 python3 -m pip install -r requirements.txt && make ssb
 ```
 
-Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It took 63 minutes on 8 cores at commit 1594d22:
+Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It took 53 minutes on 8 cores at commit a366de2:
 
 ```
 bash .ci/run
@@ -105,26 +106,26 @@ The sign-off runs also plant the faults in `tests/faults/` on copies of the proj
 
 ## Run time
 
-Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit 1594d22, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs: the job at commit b33c016, with the same whole-circuit netlists, took 15.7 CPU minutes for ssb at typical against 13.8 here. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
+Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit a366de2, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs: the job at commit 1594d22, with nearly the same whole-circuit netlist, took 13.8 CPU minutes for ssb at typical against 12.8 here. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
 
 | Bench | Simulated | typ | slow | fast |
 |---|---|---|---|---|
-| ssb | 72.3 ns, whole circuit | 13.8 | 13.3 | 16.3 |
-| fullcode | 72.3 ns, whole circuit | 14.0 | 12.8 | 15.6 |
-| leak | 126.1 ns, whole circuit | 23.5 | 22.6 | 27.7 |
-| stress | 75.5 ns, whole circuit | 13.8 | 13.3 | 16.9 |
-| codes | 44.5 ns, array with the balun and the LO buffers | 7.3 | 7.0 | 6.9 |
-| quad | 13 ns, clock core with the array | 2.8 | 3.1 | 2.9 |
-| cell | 25.3 ns, four measured and six idle cells | 3.6 | 3.2 | 4.1 |
-| phase | 41 ns, clock core, one data_delay and the kit buffers | 2.0 | 1.8 | 2.5 |
-| startup, two power-ups, and on 8 mismatch samples at each corner and at typical with 1.08 V | 2 x 8 ns, clock core and line loads | about 0.6 each | | |
-| startup_held | 8 ns, clock core and line loads | about 0.35 | | |
+| ssb | 72.3 ns, whole circuit | 12.8 | 11.8 | 15.1 |
+| fullcode | 72.3 ns, whole circuit | 12.3 | 12.1 | 15.2 |
+| leak | 126.1 ns, whole circuit | 18.7 | 18.1 | 22.3 |
+| stress | 75.5 ns, whole circuit | 11.4 | 10.8 | 13.9 |
+| codes | 44.5 ns, array with the balun and the LO buffers | 5.5 | 5.0 | 6.3 |
+| quad | 13 ns, clock core with the array | 3.0 | 2.6 | 2.6 |
+| cell | 25.3 ns, four measured and six idle cells | 2.7 | 2.7 | 3.1 |
+| phase | 41 ns, clock core, one data_delay and the kit buffers | 1.6 | 1.4 | 1.8 |
+| startup, two power-ups, nominal and on 8 mismatch samples at each corner and at typical with 1.08 V | 2 x 8 ns, clock core and line loads | 0.2 to 0.5 each | 0.2 to 0.4 each | 0.2 to 0.4 each |
+| startup_held | 8 ns, clock core and line loads | under 0.25 | under 0.25 | under 0.25 |
 | load | AC, array at full code | under 0.25 | not run | not run |
-| ssb, 8 mismatch samples at typ | 72.3 ns each | 13.8 to 14.2 each | | |
-| phase with the planted fault | 41 ns | 2.7 | 2.5 | 3.0 |
-| quad_core, extracted clock core with the array (`signoff/clock_core.toml`) | 12 ns | 3.5 | 3.3, stopped with no edge | 3.8 |
+| ssb, 8 mismatch samples at typ | 72.3 ns each | 10.9 to 12.6 each | | |
+| phase with the planted fault | 41 ns | 2.3 | 1.8 | 2.3 |
+| quad_core, extracted clock core with the array (`signoff/clock_core.toml`) | 13 ns | 3.0 | 2.8, stopped with no edge | 3.5 |
 
-The whole CI job ran 39 ngspice runs in 63.3 minutes of wall time and about 382 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,300, and a whole-circuit run at typical costs 13 to 14 CPU minutes. `make divider` sweeps 17 clock rates at the slow corner in about 2.5 CPU minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs. `make crossings CROSSING_BENCHES=cell` and the cell part of `make mismatch` ran the short-deck cell bench in about 4 CPU minutes a run (`doc/crossed_corners.md`, `doc/image_mismatch.md`).
+The whole CI job ran 77 ngspice runs in 53.4 minutes of wall time and about 333 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,300, and a whole-circuit run at typical costs 11 to 13 CPU minutes. `make divider` sweeps up to 17 clock rates at the slow corner in about 3.3 CPU minutes, `make startup` runs both startup benches at 12 corners one at a time in about 12 minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs. `make crossings CROSSING_BENCHES=cell` and the cell part of `make mismatch` ran the short-deck cell bench in about 4 CPU minutes a run (`doc/crossed_corners.md`, `doc/image_mismatch.md`).
 
 ## Files
 

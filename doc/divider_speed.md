@@ -18,7 +18,7 @@ ngspice -b benches/divider.spice
 |---|---|---|
 | slow (ss, 1.08 V, 85 C, res/cap wcs), schematic | divider_fmax_ghz = 6.0 (6.25 GHz fails) | 130 s |
 | same, after the selector's NAND2 PMOS grew from 4 to 5.75 um (`make divider`) | divider_fmax_ghz = 6.0 (6.25 GHz fails) | 147 s |
-| same, keepers 0.5/1.2 um and no initial condition (`make divider`) | divider_fmax_ghz = 5.75 (6.0 GHz fails) | about 200 s |
+| same, keepers 0.5/1.2 um and no initial condition (`make divider`) | divider_fmax_ghz = 5.75 (6.0 GHz fails) | 196 s |
 
 A clock core with stack-node dummies, a first buffer inverter of 0.924/1.776 um and separate select PMOS inverters in the selector (commit fbfc76b, not in the tree, see Device voltage in the clock core) divided up to 5.5 GHz with `make divider` (5.75 GHz fails), in 127 s.
 
