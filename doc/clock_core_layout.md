@@ -9,7 +9,7 @@ signoff run signoff/clock_core.toml
 
 ![Clock core layout](clock_core_layout.png)
 
-The plot above is made by `python3 layout/plot_layout.py` from the GDS of the first clock core (126 x 360 um).
+The plot above is made by `python3 layout/plot_layout.py` from the GDS that `make layout` draws at commit a366de2, with the divider keepers of 0.5/1.2 um (126 x 360 um).
 
 ## How it is drawn
 
