@@ -26,7 +26,7 @@ XMNCMN mnd ckp vss vss sg13_lv_nmos w=6u l=0.13u ng=4 as=1.59p ad=1.14p ps=11.12
 
 * Keepers split mp from mn, and sp from sn, when both halves power up alike. At 1.08 V and slow
 * they must do it within a half period, and wider ones cost toggle rate. XMPKMN and XMPKSN are
-* 1 % wider than their partners, so a netlist without mismatch splits one way, with mp low.
+* 1 % wider than their partners, so a netlist without mismatch splits the same way at every start.
 XMNKMP mp mn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPKMP mp mn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNKMN mn mp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

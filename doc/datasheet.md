@@ -22,7 +22,7 @@ metered-iq-txdac is one driver bank of a Cartesian RF-DAC at 2.45 GHz in IHP SG1
 | Load | Balun of Q 10 into 50 ohm that resonates the array's 1.82 pF differential output capacitance at the carrier and presents about 80 ohm differential, centre tap on vcm |
 | Top-plate bias vcm | 0.45 vdd from the array's own 297 ohm divider with 68 pF of MIM, for the balun's centre tap only |
 | Logic supply vdig | Separate, not counted in the supply power |
-| Power-up | No reset and no initial state. The divider starts within 3 ns of the start of a supply ramp of 100 ps to 1 ns, at every corner and on every mismatch sample of the startup bench. It can start in either of its two phases, 204 ps apart, which mismatch decides; the data change at the cells repeats every quarter LO period, so both phases put it within 25 ps of mid-pulse |
+| Power-up | No reset and no initial state. The divider starts within 3 ns of the start of a supply ramp of 100 ps to 1 ns, at every corner and on every mismatch sample of the startup bench (CI job at commit a366de2, schematic). It can start in either of its two phases, 204 ps apart, which mismatch decides; the data change at the cells repeats every quarter LO period, so both phases put it within 25 ps of mid-pulse |
 
 ## Device voltage
 

@@ -8,11 +8,11 @@ The startup bench (`benches/startup.spice`) powers the clock core up from 0 V wi
 
 ## Cause
 
-The keepers that cross-couple mp with mn and sp with sn are the only devices that act against equal halves. While a latch holds they pull both halves towards mid-supply, and only from there can the pair split. At 1.08 V and slow the 0.4/0.8 um keepers did not get there within a half period, so the next transparent phase drove both halves back to the rail. A netlist without mismatch also has nothing that decides which half falls, so there the split rests on rounding.
+The keepers that cross-couple mp with mn and sp with sn are the only devices that act against equal halves. While a latch holds they pull both halves towards mid-supply, and only from there can the pair split. At 1.08 V and slow the 0.4/0.8 um keepers did not get there within a half period, so the next transparent phase drove both halves back to the rail. Plotted at slow after the 100 ps ramp, the first divider's master halves stayed together between 0.8 and 1.0 V and its slave halves between 0.05 and 0.35 V for the whole 8 ns. With the resized keepers the halves part about 1 ns after the supply and the latches then switch rail to rail. A netlist without mismatch also has nothing that decides which half falls, so there the split rests on rounding.
 
 ## Fix
 
-Each keeper is now 0.5 um NMOS and 1.2 um PMOS, and the PMOS keepers on mn and sn are 1.21 um, 1 % wider than their partners, so a netlist without mismatch splits with mp low. The device count is unchanged. No deck sets an initial condition any more, and the quad and quad_core benches hold sign state 00 for 4 ns instead of 3 before their first measurement, because at slow the lines at the farthest cell settle about 2.5 ns after the supply ramp. A second bench, `benches/startup_held.spice`, starts the core in the equal state itself (supply up, clock running, initial conditions mp = mn = vdd and sp = sn = 0) and reads the same period.
+Each keeper is now 0.5 um NMOS and 1.2 um PMOS, and the PMOS keepers on mn and sn are 1.21 um, 1 % wider than their partners, so a netlist without mismatch splits the same way at every start. The device count is unchanged. No deck sets an initial condition any more, and the quad and quad_core benches hold sign state 00 for 4 ns instead of 3 before their first measurement, because at slow the lines at the farthest cell settle about 2.5 ns after the supply ramp. A second bench, `benches/startup_held.spice`, starts the core in the equal state itself (supply up, clock running, initial conditions mp = mn = vdd and sp = sn = 0) and reads the same period.
 
 | Figure (schematic) | typ | slow | fast | typ, 1.08 V |
 |---|---|---|---|---|
