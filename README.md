@@ -70,7 +70,7 @@ Both sign bits leave the logic on one baseband edge, so one channel's sign chang
 
 ![Clock core layout](doc/clock_core_layout.png)
 
-The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.4 ps at typical and 4.35 ps at fast against 0.8 ps. At slow the extracted divider does not halve the clock, each line staying high for 390 to 460 ps instead of 204 ps, and the deck stops in sign state 11 with no value. Every whole-circuit bench above simulates the clock core's schematic with its estimated wire loads. The peak-power and image rows name the extracted core. With the drawn core as it stands the whole circuit misses the image row at typical and slow, and at slow its divider does not divide, so it gives no carrier. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
+The clock core is drawn from the kit's PCells by `layout/clock_core.py`, which reads every size from the block files (`doc/clock_core_layout.md`). It takes 45,446 um² (126 x 360 um). `signoff run signoff/clock_core.toml` finds no DRC violation and an LVS match of its 276 MOS, extracts 2,074 fF of wiring, and catches the planted layout fault. The extracted core misses its quad row, with a quadrature error of 14.4 ps at typical and 4.35 ps at fast against 0.8 ps. At slow the extracted divider does not halve the clock: its lines repeat irregularly, mostly every 880 to 920 ps instead of 408 ps, each staying high for 390 to 460 ps instead of 204 ps, and the deck stops in sign state 11 with no value (lines plotted from a rerun of the CI job's deck at slow). Every whole-circuit bench above simulates the clock core's schematic with its estimated wire loads. The peak-power and image rows name the extracted core. With the drawn core as it stands the whole circuit misses the image row at typical and slow, and at slow its divider does not divide, so it gives no carrier. On an earlier drawing about 6 of 10 ps came from coupling between switching nets.
 
 ## Using it
 
