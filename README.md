@@ -18,7 +18,7 @@ The clock core (divider, phase selector and LO buffers) makes four 50% LO phases
 
 ## Results
 
-Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit a366de2). A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
+Every figure below comes from the schematic, with every analog block as transistors and the logic acting in the whole-circuit benches. None comes from the model or an extracted layout yet. Every one comes from one run of `signoff run signoff/txdac.toml` (the whole CI job on a clean clone, at commit a366de2). The job at commit 17f7f06, whose netlists differ only by a comment, printed the same figures. A figure in bold misses its row, and each miss stands in `signoff/pending`. The whole-circuit benches integrate with the trapezoidal method at a 10 ps step cap, which reads the image of the ssb record at typical 1.8 dB better than a converged run (-49.6 against -47.8 dBc on the first array), so every image figure below can be up to about 1.8 dB optimistic (`doc/simulation_time.md`).
 
 | Figure (bench) | Row | typ | slow | fast |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Run the main job, the single-sideband bench at typical, which prints its figures
 python3 -m pip install -r requirements.txt && make ssb
 ```
 
-Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It took 53 minutes on 8 cores at commit a366de2:
+Run the tests, as CI does. The script installs the packages it needs and then runs the test command, `make test` (build and the clock core's layout, unit tests, `signoff run signoff/txdac.toml` whole, `signoff run signoff/clock_core.toml`, then the open list). It took 51 minutes on 8 cores at commit 17f7f06:
 
 ```
 bash .ci/run
@@ -106,26 +106,26 @@ The sign-off runs also plant the faults in `tests/faults/` on copies of the proj
 
 ## Run time
 
-Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit a366de2, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs: the job at commit 1594d22, with nearly the same whole-circuit netlist, took 13.8 CPU minutes for ssb at typical against 12.8 here. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
+Each ngspice run is one thread. The CPU minutes below were read from the processes of the CI job at commit 17f7f06, sampled every 15 s, so each is good to about a quarter of a minute. Runs that share the machine's eight cores run slower, so the same bench can differ by a minute or two between jobs: the job at commit 1594d22, with nearly the same whole-circuit netlist, took 13.8 CPU minutes for ssb at typical against 12.6 here. The whole-circuit decks integrate with the trapezoidal method at a 10 ps step cap (`doc/simulation_time.md`).
 
 | Bench | Simulated | typ | slow | fast |
 |---|---|---|---|---|
-| ssb | 72.3 ns, whole circuit | 12.8 | 11.8 | 15.1 |
-| fullcode | 72.3 ns, whole circuit | 12.3 | 12.1 | 15.2 |
-| leak | 126.1 ns, whole circuit | 18.7 | 18.1 | 22.3 |
-| stress | 75.5 ns, whole circuit | 11.4 | 10.8 | 13.9 |
-| codes | 44.5 ns, array with the balun and the LO buffers | 5.5 | 5.0 | 6.3 |
-| quad | 13 ns, clock core with the array | 3.0 | 2.6 | 2.6 |
-| cell | 25.3 ns, four measured and six idle cells | 2.7 | 2.7 | 3.1 |
-| phase | 41 ns, clock core, one data_delay and the kit buffers | 1.6 | 1.4 | 1.8 |
-| startup, two power-ups, nominal and on 8 mismatch samples at each corner and at typical with 1.08 V | 2 x 8 ns, clock core and line loads | 0.2 to 0.5 each | 0.2 to 0.4 each | 0.2 to 0.4 each |
+| ssb | 72.3 ns, whole circuit | 12.6 | 10.9 | 14.8 |
+| fullcode | 72.3 ns, whole circuit | 12.6 | 11.4 | 15.1 |
+| leak | 126.1 ns, whole circuit | 19.6 | 18.6 | 22.1 |
+| stress | 75.5 ns, whole circuit | 11.8 | 11.0 | 14.2 |
+| codes | 44.5 ns, array with the balun and the LO buffers | 5.7 | 5.3 | 6.4 |
+| quad | 13 ns, clock core with the array | 2.6 | 2.8 | 3.0 |
+| cell | 25.3 ns, four measured and six idle cells | 2.2 | 2.2 | 2.6 |
+| phase | 41 ns, clock core, one data_delay and the kit buffers | 2.1 | 1.9 | 1.8 |
+| startup, two power-ups, nominal and on 8 mismatch samples at each corner and at typical with 1.08 V | 2 x 8 ns, clock core and line loads | up to 0.6 each | up to 0.6 each | up to 0.6 each |
 | startup_held | 8 ns, clock core and line loads | under 0.25 | under 0.25 | under 0.25 |
 | load | AC, array at full code | under 0.25 | not run | not run |
-| ssb, 8 mismatch samples at typ | 72.3 ns each | 10.9 to 12.6 each | | |
-| phase with the planted fault | 41 ns | 2.3 | 1.8 | 2.3 |
-| quad_core, extracted clock core with the array (`signoff/clock_core.toml`) | 13 ns | 3.0 | 2.8, stopped with no edge | 3.5 |
+| ssb, 8 mismatch samples at typ | 72.3 ns each | 11.9 to 12.6 each | | |
+| phase with the planted fault | 41 ns | 1.2 | 1.2 | 1.2 |
+| quad_core, extracted clock core with the array (`signoff/clock_core.toml`) | 13 ns | 2.4 | 1.9, stopped with no edge | 2.4 |
 
-The whole CI job ran 77 ngspice runs in 53.4 minutes of wall time and about 333 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,300, and a whole-circuit run at typical costs 11 to 13 CPU minutes. `make divider` sweeps up to 17 clock rates at the slow corner in about 3.3 CPU minutes, `make startup` runs both startup benches at 12 corners one at a time in about 12 minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs. `make crossings CROSSING_BENCHES=cell` and the cell part of `make mismatch` ran the short-deck cell bench in about 4 CPU minutes a run (`doc/crossed_corners.md`, `doc/image_mismatch.md`).
+The whole CI job ran 77 ngspice runs in 50.9 minutes of wall time and about 335 CPU minutes on 8 cores, against an aim of 60 and a budget of 75 minutes. The clock core's sign-off (layout, DRC, LVS, extraction, quad_core and the layout fault) took about 4 minutes of it, after the txdac run. The whole circuit holds about 1,590 MOS and the kit buffers, against the plan's 1,300, and a whole-circuit run at typical costs 11 to 13 CPU minutes. `make divider` sweeps up to 17 clock rates at the slow corner in about 3.3 CPU minutes, `make startup` runs both startup benches at 12 corners one at a time in about 12 minutes, and `make crossings` runs the block benches at the crossed corners (`doc/crossed_corners.md`). `make mismatch` runs 49 quad runs of about 4 CPU minutes each, and then eight cell runs. `make crossings CROSSING_BENCHES=cell` and the cell part of `make mismatch` ran the short-deck cell bench in about 4 CPU minutes a run (`doc/crossed_corners.md`, `doc/image_mismatch.md`).
 
 ## Files
 
